@@ -1,0 +1,7 @@
+# Test setup: import the project package from python/ without installing it.
+import sys
+from pathlib import Path
+
+PYTHON = str(Path(__file__).resolve().parent.parent / "python")
+if PYTHON not in sys.path:
+    sys.path.insert(0, PYTHON)
