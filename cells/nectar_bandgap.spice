@@ -1,6 +1,6 @@
 * nectar bandgap reference
 
-.subckt nectar_bandgap VDD VSS PG OUT VA VREF VCMP IBN
+.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB
 
 * pnp core, 1:8 in a 3x3 centroid
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -15,8 +15,12 @@ XQ2h VSS VSS QE sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * branch resistors, one width
 * R3 sets V_BE/R3 = 0.29 uA at 27 C; R3/R1 = 10.4 cancels the V_BE slope
-XR3A VA VSS VSS sky130_fd_pr__res_high_po w=0.69 l=5089
-XR3B VB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=5089
+* The OTA senses taps at three quarters of V_BE, which moves its tail node down by
+* 0.2 V and lets the loop regulate from 1.35 V at ss -40 C.
+XR3AT VA VAT VSS sky130_fd_pr__res_high_po w=0.69 l=1272
+XR3AB VAT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3817
+XR3BT VB VBT VSS sky130_fd_pr__res_high_po w=0.69 l=1272
+XR3BB VBT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3817
 XR1 VB QE VSS sky130_fd_pr__res_high_po w=0.69 l=489
 
 * output leg, tapped for the comparator reference
@@ -34,31 +38,49 @@ XMP3 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.5
 XMP4 IBN PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* driver into the master
-* The OTA drives this common-source stage rather than the mirror gate, so its output
-* sits near one V_GS and never has to reach VDD - V_SG at ss -40 C.
-XMN0 PG OUT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* driver stage into the master
+* DRV is a port of its own so that the loop bench can break the loop here. The parent
+* ties DRV to OUT.
+* The OTA drives a PMOS stage, so its output sits a V_SG below VDD like its own diode
+* side at any rail and temperature, which removes the rail-dependent systematic offset
+* of the 5T stage. The long, narrow driver runs in strong inversion to keep the loop's
+* transconductance, and so the unity-gain frequency, low. An NMOS mirror (x25) feeds
+* the PMOS master, so the OTA output never has to reach VDD - V_SG of the mirror.
+XMPD NDG DRV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+XMND NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMNM PG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
 * OTA, 5T, LVT pair
 * pair 300 um2 each for 0.6 mV sigma; long L raises V_GS and lowers the tail node
 * tail 40 nA keeps the unity-gain frequency under 60 kHz
 XMN6 TAIL IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN7 X VA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMN8 OUT VB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN7 X VBT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN8 OUT VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * loads 400 um2, wide for low V_SG
 XMP9 X X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMP10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* load precharge during start-up, 0.1 uA
+* The load diode has no current until the bandgap runs and would sit at VDD, and the tail
+* needs tens of microseconds to pull its 3 pF down. Biasing it while STB is high lets
+* the OTA act as soon as the start-up lets go.
+XMN11 X STB XQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN12 XQ WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+
 * compensation, dominant pole at the OTA output
-XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCC VDD OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire loads
 CWVA VA VSS 20f
 CWVB VB VSS 20f
+CWVAT VAT VSS 10f
+CWVBT VBT VSS 10f
 CWQE QE VSS 10f
 CWPG PG VSS 30f
 CWOUT OUT VSS 10f
 CWX X VSS 10f
+CWNDG NDG VSS 5f
+CWXQ XQ VSS 2f
 CWT TAIL VSS 5f
 CWREF VREF VSS 20f
 CWCMP VCMP VSS 10f

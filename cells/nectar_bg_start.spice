@@ -1,6 +1,6 @@
 * nectar bandgap start-up and BGOK
 
-.subckt nectar_bg_start VDD VSS PG OUT VA IBN BGOK
+.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB
 
 * always-on bias, 0.25 uA at 1.8 V
 * Needed because every bandgap current is near zero in the dead state, where the ratio
@@ -9,49 +9,59 @@ XRW VDD WB VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XMNW WB WB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica leg, a copy of the branch current into R3 / 1.25
-* VREP exceeds VA only when the branch carries more than 1.25 V_BE/R3. With the pnps off
-* the ratio is exactly 1.0; in regulation it is 1.5 to 2.2.
+* Both are sensed at three-quarter taps, like the OTA. VREP exceeds VA only when the
+* branch carries more than 1.25 V_BE/R3. With the pnps off the ratio is exactly 1.0,
+* and in regulation it is 1.5 to 2.2.
 XMP1 VREP PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRREP VREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=4071
+XRREPT VREP VREPT VSS sky130_fd_pr__res_high_po w=0.69 l=1018
+XRREPB VREPT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3053
 
 * ratio comparator, 5T with LVT pair, 100 nA tail
 XMN2 TAIL WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-XMN3 Y VREP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN4 RUN VA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN3 Y VREPT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN4 RUN VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP5 Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP6 RUN Y VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCRUN RUN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * keeper, a fifth of the tail
 * RUN is low whenever the pair is starved, so the start-up source is on in the dead state.
-XMN21 RUN WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* W = 0.5: the kit's nfet_01v8 at W = 0.42, L = 20 has no operating point at ss -40 C
+XMN21 RUN WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* start-up source into the OTA output
-* It charges the driver gate until the ratio test passes, so the OTA takes over near its
-* operating point. Two long devices in series limit the kick to about 0.25 uA, so the
-* overshoot stays small before the comparator turns it off.
-XMP7 SK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-XMP22 OUT RUN SK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* start-up sink on the OTA output
+* It pulls the driver gate down with 0.3 uA, a mirror of the always-on bias, until the
+* ratio test passes. A diode 15 times the driver's W/L, switched in with the sink,
+* holds the driver gate where it asks for about 1.3 times the nominal current. Without
+* it the gate runs far past its operating point while the mirror gate is still
+* discharging, and the reference overshoots to the rail.
+XMP23 STB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN24 STB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN7 OUT STB SK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN22 SK WB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
+XMP27 CS RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP28 OUT OUT CS CS sky130_fd_pr__pfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * driver-limit sense
-* 1/40 of the driver's W/L against a 1/10 mirror leg: LIM stays high in regulation and
-* falls when the OTA drives its output to the rail.
-XMP8 LIM PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN9 LIM OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* A tenth of the master current against a sink of a twentieth of what the driver asks
+* for: LOK is high in regulation and falls when the master delivers less than half of the
+* driver's demand, which happens when the rail is too low for the mirror.
+XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN9 LOK NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=1 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
-* regulation good: RUN and LIM
+* regulation good: RUN and not at the limit
 XMP10 NOTOK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP11 NOTOK LIM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP11 NOTOK LOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN12 NOTOK RUN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN13 N1 LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN13 N1 LOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* delay, 50 nA into 1 pF
-* Charging is slow and discharging is immediate, so BGOK rises after Vref has settled and
-* falls at once.
-XMP14 DS PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* delay, 25 nA into 3.3 pF, about 100 us
+* Charging is slow and discharging is immediate, so BGOK rises well after Vref has
+* settled from a start-up overshoot and falls at once.
+XMP14 DS PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP15 DLY NOTOK DS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN16 DLY NOTOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * output buffer
 XMP17 DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,10 +71,13 @@ XMN20 BGOK DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * wire loads
 CWREP VREP VSS 10f
+CWREPT VREPT VSS 5f
 CWY Y VSS 5f
 CWT TAIL VSS 5f
-CWLIM LIM VSS 5f
 CWSK SK VSS 2f
+CWCS CS VSS 2f
+CWSTB STB VSS 3f
+CWLOK LOK VSS 3f
 CWWB WB VSS 5f
 CWNOK NOTOK VSS 5f
 CWDS DS VSS 3f

@@ -1,0 +1,28 @@
+nectar bandgap start-up on fast and slow rail ramps
+
+* rails, 1 us and 100 us ramps
+Vfast SF 0 PWL(0 0 1u {vdd})
+Rfast SF VF 10
+Vslow SS 0 PWL(0 0 100u {vdd})
+Rslow SS VS 10
+
+* two whole monitors, default codes, TRIMOK high
+Xfast VF 0 VF 0 0 0 0 VF 0 VF NF BF nectar_top
+Xslow VS 0 VS 0 0 0 0 VS 0 VS NS BS nectar_top
+Cnf NF 0 1p
+Cns NS 0 1p
+
+.include cells/nectar_top.spice
+
+.control
+set num_threads=1
+save v(xfast.vref) v(xslow.vref)
+tran 0.2u 200u
+
+* read each 100 us after its rail settles
+meas tran vref_fast find v(xfast.vref) at=101u
+meas tran vref_slow find v(xslow.vref) at=200u
+let vref_mv = 1000*min(vref_fast, vref_slow)
+print vref_mv
+.endc
+.end
