@@ -1,6 +1,6 @@
 * nectar bandgap reference
 
-.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB
+.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB FL
 
 * pnp core, 1:8 in a 3x3 centroid
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -43,10 +43,12 @@ XMN5 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * ties DRV to OUT.
 * The OTA drives a PMOS stage, so its output sits a V_SG below VDD like its own diode
 * side at any rail and temperature, which removes the rail-dependent systematic offset
-* of the 5T stage. The long, narrow driver runs in strong inversion to keep the loop's
+* of the 5T stage. The wide driver keeps that V_SG near 0.8 V, so the output stays off
+* its floor down to a 1.2 V rail at tt, and the 3 MOhm source resistor keeps the loop's
 * transconductance, and so the unity-gain frequency, low. An NMOS mirror (x25) feeds
 * the PMOS master, so the OTA output never has to reach VDD - V_SG of the mirror.
-XMPD NDG DRV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+XRD VDD DS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
+XMPD NDG DRV DS VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMND NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMNM PG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
@@ -59,6 +61,15 @@ XMN8 OUT VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35
 * loads 400 um2, wide for low V_SG
 XMP9 X X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMP10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* output floor sense
+* The loop runs out of rail when the OTA output falls to its tail node. The wide LVT
+* sense conducts its 1 nA pull-up with 0.15 to 0.25 V between them, so FL rises just
+* before the output pair leaves saturation and the reference starts to move.
+XMN13 FL OUT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP14 FL PG F1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+XMP15 F1 PG F2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+XMP16 F2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 
 * load precharge during start-up, 0.1 uA
 * The load diode has no current until the bandgap runs and would sit at VDD, and the tail
@@ -81,6 +92,10 @@ CWOUT OUT VSS 10f
 CWX X VSS 10f
 CWNDG NDG VSS 5f
 CWXQ XQ VSS 2f
+CWFL FL VSS 3f
+CWF1 F1 VSS 1f
+CWF2 F2 VSS 1f
+CWDS DS VSS 5f
 CWT TAIL VSS 5f
 CWREF VREF VSS 20f
 CWCMP VCMP VSS 10f

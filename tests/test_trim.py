@@ -16,7 +16,10 @@ from nectar.trim import main as trim_main
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-# Default divider, worked by hand (ohm): Rb(c) = 1.107e6 + (31 - c) * 3.6e3, Rt(c) = 1.839e6 + Rb(c)
+# Known answers use this fixed divider, so they stay put when the circuit values move
+DIVIDER = Divider(bottom_base_ohm=1.107e6, bottom_step_ohm=3.6e3, top_ohm=1.839e6)
+
+# Test divider, worked by hand (ohm): Rb(c) = 1.107e6 + (31 - c) * 3.6e3, Rt(c) = 1.839e6 + Rb(c)
 #   ratio(16) = 1.161e6 / 3.000e6 = 0.387000
 #   ratio(5)  = 1.2006e6 / 3.0396e6 = 0.394986    ratio(25) = 1.1286e6 / 2.9676e6 = 0.380307
 #   ratio(6)  = 1.1970e6 / 3.0360e6 = 0.394269    ratio(26) = 1.1250e6 / 2.9640e6 = 0.379555
@@ -62,7 +65,7 @@ def test_known_codes(tmp_path, vfall_mv, code):
     measured = falling_threshold_mv(ramp)
     print(f"untrimmed {vfall_mv} mV: measured {measured:.4f} mV, expected code {code}")
     assert measured == pytest.approx(vfall_mv, abs=0.01)
-    assert trim(ramp, Divider(), report=quiet) == code
+    assert trim(ramp, DIVIDER, report=quiet) == code
 
 
 def test_out_of_range_low_part(tmp_path):
@@ -70,26 +73,26 @@ def test_out_of_range_low_part(tmp_path):
     ramp = write_csv(tmp_path / "ramp.csv", *synthetic_ramp(1.500))
     print("untrimmed 1500 mV is out of trim range")
     with pytest.raises(TrimRangeError, match="out of trim range"):
-        trim(ramp, Divider(), report=quiet)
+        trim(ramp, DIVIDER, report=quiet)
     with pytest.raises(RampError):
-        choose_code(1500.0, Divider())
+        choose_code(1500.0, DIVIDER)
 
 
 def test_other_divider_changes_code():
     # u doubled: ratio(16) = 1.215e6 / 3.054e6 = 0.397839, ratio(21) = 1.179e6 / 3.018e6 = 0.390656,
     # ratio(22) = 1.1718e6 / 3.0108e6 = 0.389199; V(21) = 1547.95, V(22) = 1553.74 -> 21
-    assert choose_code(1520.0, Divider(bottom_step_ohm=7.2e3)) == 21
+    assert choose_code(1520.0, Divider(bottom_base_ohm=1.107e6, bottom_step_ohm=7.2e3, top_ohm=1.839e6)) == 21
 
 
 def test_case_files():
     # trim_ramp.csv: +0.625 V at 1.55 V, -0.625 V at 1.50 V -> crossing halfway, 1525 mV;
     # V(24) = 1525 * 0.387 / (1.1322 / 2.9712) = 1548.78, V(25) = 1551.84 -> 24
     assert falling_threshold_mv(CASES / "trim_ramp.csv") == pytest.approx(1525.0, abs=1e-9)
-    assert trim(CASES / "trim_ramp.csv", Divider(), report=quiet) == 24
+    assert trim(CASES / "trim_ramp.csv", DIVIDER, report=quiet) == 24
     # trim_ramp_ngspice.txt: +0.70 V at 1.60 V, -0.70 V at 1.55 V -> 1575 mV;
     # V(7) = 1548.79, V(8) = 1551.63 -> 7
     assert falling_threshold_mv(CASES / "trim_ramp_ngspice.txt") == pytest.approx(1575.0, abs=1e-9)
-    assert trim(CASES / "trim_ramp_ngspice.txt", Divider(), report=quiet) == 7
+    assert trim(CASES / "trim_ramp_ngspice.txt", DIVIDER, report=quiet) == 7
 
 
 def test_nearest_code_order_and_tie():
@@ -104,7 +107,7 @@ def test_nearest_code_order_and_tie():
 
 
 def test_choose_code_both_sides_and_tie():
-    divider = Divider()
+    divider = DIVIDER
     low, high = divider.vfall_mv(20, 1550.0), divider.vfall_mv(21, 1550.0)
     step = high - low
     print(f"V(20) = {low:.3f} mV, V(21) = {high:.3f} mV")
@@ -128,7 +131,7 @@ def test_falling_edge_after_rising_edge(tmp_path):
     nrst = np.where((vdd < 1.20) & (vdd > 1.15), vdd, nrst)
     ramp = write_csv(tmp_path / "ramp.csv", vdd, nrst)
     assert falling_threshold_mv(ramp) == pytest.approx(1520.0, abs=0.01)
-    assert trim(ramp, Divider(), report=quiet) == 26
+    assert trim(ramp, DIVIDER, report=quiet) == 26
 
 
 def test_rise_then_fall_ramp(tmp_path):
@@ -164,7 +167,7 @@ def test_garbled_case_files(tmp_path, capsys, name, message):
     # Each fails with RampError and writes nothing
     print(f"{name}: expect '{message}'")
     with pytest.raises(RampError, match=message):
-        trim(CASES / name, Divider(), output=tmp_path / "code.txt", report=quiet)
+        trim(CASES / name, DIVIDER, output=tmp_path / "code.txt", report=quiet)
     assert trim_main([str(CASES / name), "--output", str(tmp_path / "code.txt")]) == 1
     assert message in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
@@ -197,7 +200,7 @@ def test_garbled_inputs(tmp_path):
         output = tmp_path / "out" / "code.txt"
         output.parent.mkdir(exist_ok=True)
         with pytest.raises(RampError):
-            trim(path, Divider(), output=output, report=quiet)
+            trim(path, DIVIDER, output=output, report=quiet)
         assert list(output.parent.iterdir()) == []
 
 
@@ -227,3 +230,12 @@ def test_command_lines(tmp_path, capsys):
     assert lines[-2:] == ["vfall_untrimmed_mv = 1525.000", "code = 24"]
     assert output.read_text() == "24\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["code.txt"]
+
+
+def test_circuit_divider_step():
+    # Circuit values: Rb(16) = 1.0725e6 + 15 * 5.858e3 = 1.16037e6, Rb(17) = 1.15451e6
+    #   ratio(16) = 1.16037 / 2.99890 = 0.386932, ratio(17) = 1.15451 / 2.99304 = 0.385732
+    #   V(17) = 1550 * 0.386932 / 0.385732 = 1554.82 mV, one step of 4.82 mV
+    print("circuit divider step at code 16")
+    step = Divider().vfall_mv(17, 1550.0) - 1550.0
+    assert step == pytest.approx(4.82, abs=0.02)

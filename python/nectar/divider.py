@@ -9,12 +9,15 @@ DEFAULT_CODE = 16
 
 @dataclass(frozen=True)
 class Divider:
-    # R0: bottom ladder with every segment shorted (code 31)
-    bottom_base_ohm: float = 1.107e6
+    # Defaults are the values of cells/nectar_divider.spice at tt, 27 C, measured with
+    # benches/blocks/divider.sp (schematic)
+
+    # R0: bottom ladder with every segment shorted (code 31), switch R_on included
+    bottom_base_ohm: float = 1.0725e6
     # u: weight of the lowest ladder segment; segment b weighs u * 2**b
-    bottom_step_ohm: float = 3.6e3
-    # Rtop: fixed top resistor
-    top_ohm: float = 1.839e6
+    bottom_step_ohm: float = 5.858e3
+    # Rtop: fixed top resistor, hysteresis segments shorted
+    top_ohm: float = 1.83853e6
 
     def __post_init__(self):
         for name in ("bottom_base_ohm", "bottom_step_ohm", "top_ohm"):
