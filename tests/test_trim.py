@@ -217,7 +217,10 @@ def test_command_lines(tmp_path, capsys):
     assert ramp_main([str(CASES / "trim_ramp.csv")]) == 0
     assert capsys.readouterr().out.strip() == "vfall_mv = 1525.000"
 
-    # As a module: progress, then the figures, then the code; the code file holds the code
+    # As a module: progress, then the figures, then the code; the code file holds the code.
+    # The command uses the circuit divider: ratio(16) = 0.386932, ratio(20) = 0.382104,
+    # ratio(21) = 0.380885, ratio(22) = 0.379661, so V(20) = 1544.27, V(21) = 1549.21 and
+    # V(22) = 1554.20 mV from 1525 mV at code 16, and code 21 is nearest.
     output = tmp_path / "code.txt"
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
     result = subprocess.run(
@@ -227,8 +230,8 @@ def test_command_lines(tmp_path, capsys):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.strip().splitlines()
     assert lines[0].startswith("reading ")
-    assert lines[-2:] == ["vfall_untrimmed_mv = 1525.000", "code = 24"]
-    assert output.read_text() == "24\n"
+    assert lines[-2:] == ["vfall_untrimmed_mv = 1525.000", "code = 21"]
+    assert output.read_text() == "21\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["code.txt"]
 
 
