@@ -4,8 +4,8 @@ nectar bandgap loop gain, broken at the driver gate
 Vdd VDD 0 {vdd}
 
 * monitor blocks as in nectar_top, with OUT and DRV apart
-Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB FL nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB FL nectar_bg_start
+Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT BGOK STB WB HOK nectar_bg_start
 Xdivider VDD 0 OK 0 VDD 0 0 0 0 VDD VTAP nectar_divider
 Xcomp VDD 0 VTAP VCMP IBN CMPO nectar_comp
 Xschmitt VDD 0 CMPO OK nectar_schmitt
@@ -23,7 +23,7 @@ Cbreak DRVDC 0 1
 .control
 set num_threads=1
 op
-print v(vref) v(out) v(xstart.run) v(stb) v(fl) v(bgok) v(xbandgap.tail) v(ndg)
+print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.tail) v(ndg)
 ac dec 20 1 10meg
 
 * loop gain T = -v(out)/v(drv), phase taken at its unity crossing

@@ -1,6 +1,6 @@
 * nectar bandgap reference
 
-.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB FL
+.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK
 
 * pnp core, 1:8 in a 3x3 centroid
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -24,8 +24,8 @@ XR3BB VBT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3817
 XR1 VB QE VSS sky130_fd_pr__res_high_po w=0.69 l=489
 
 * output leg, tapped for the comparator reference
-XR4T VREF VCMP VSS sky130_fd_pr__res_high_po w=0.69 l=807
-XR4B VCMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2425
+XR4T VREF VCMP VSS sky130_fd_pr__res_high_po w=0.69 l=841
+XR4B VCMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2391
 
 * PMOS master and mirror, 0.5 uA each
 * W/L = 4 keeps V_SG near 1.0 V at ss -40 C; 100 um2 for current matching
@@ -62,14 +62,18 @@ XMN8 OUT VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35
 XMP9 X X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMP10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* output floor sense
-* The loop runs out of rail when the OTA output falls to its tail node. The wide LVT
-* sense conducts its 1 nA pull-up with 0.15 to 0.25 V between them, so FL rises just
-* before the output pair leaves saturation and the reference starts to move.
-XMN13 FL OUT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP14 FL PG F1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-XMP15 F1 PG F2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
-XMP16 F2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* headroom replica
+* The loop runs out of rail when the OTA output, a driver V_SG below VDD, falls to its
+* tail node plus a saturation voltage. The replica stacks a copy of the driver at ten
+* times its current density, 0.38 V across RR, and a sink of 0.2 uA, so it starves
+* 0.1 to 0.27 V of rail before the reference moves by 1% (bg_supply bench, all three
+* corners). The tail node barely moves with temperature, so a resistor stands for it.
+XMPR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRR GR NR VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XMNR NR IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half the replica current against three eighths: HOK high while the replica runs
+XMPH HOK GR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNH HOK IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * load precharge during start-up, 0.1 uA
 * The load diode has no current until the bandgap runs and would sit at VDD, and the tail
@@ -92,9 +96,9 @@ CWOUT OUT VSS 10f
 CWX X VSS 10f
 CWNDG NDG VSS 5f
 CWXQ XQ VSS 2f
-CWFL FL VSS 3f
-CWF1 F1 VSS 1f
-CWF2 F2 VSS 1f
+CWGR GR VSS 10f
+CWNR NR VSS 5f
+CWHOK HOK VSS 3f
 CWDS DS VSS 5f
 CWT TAIL VSS 5f
 CWREF VREF VSS 20f

@@ -1,6 +1,6 @@
 * nectar bandgap start-up and BGOK
 
-.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB FL
+.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB HOK
 
 * always-on bias, 0.25 uA at 1.8 V
 * Needed because every bandgap current is near zero in the dead state, where the ratio
@@ -49,15 +49,13 @@ XMP28 OUT OUT CS CS sky130_fd_pr__pfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.
 XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN9 LOK NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=1 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
-* regulation good: RUN, LOK and the output off its floor
-XMP29 FLB FL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN30 FLB FL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* regulation good: RUN, LOK and headroom
 XMP10 NOTOK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP11 NOTOK LOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP31 NOTOK FLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP31 NOTOK HOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN12 NOTOK RUN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN13 N1 LOK N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN32 N2 FLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN32 N2 HOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * delay, 25 nA into 3.3 pF, about 100 us
 * Charging is slow and discharging is immediate, so BGOK rises well after Vref has
@@ -84,7 +82,6 @@ CWSTB STB VSS 3f
 CWLOK LOK VSS 3f
 CWWB WB VSS 5f
 CWNOK NOTOK VSS 5f
-CWFLB FLB VSS 3f
 CWN2 N2 VSS 1f
 CWDS DS VSS 3f
 CWDB DLYB VSS 5f

@@ -52,38 +52,38 @@ XRB5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
 XRB6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
 XRB7 B6 S4 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
 
-* trim segments, binary, 5.86k unit
-XRU4_1 S4 U4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_2 U4_1 U4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_3 U4_2 U4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_4 U4_3 U4_4 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_5 U4_4 U4_5 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_6 U4_5 U4_6 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_7 U4_6 U4_7 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_8 U4_7 U4_8 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_9 U4_8 U4_9 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_10 U4_9 U4_10 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_11 U4_10 U4_11 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_12 U4_11 U4_12 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_13 U4_12 U4_13 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_14 U4_13 U4_14 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_15 U4_14 U4_15 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU4_16 U4_15 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_1 S3 U3_1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_2 U3_1 U3_2 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_3 U3_2 U3_3 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_4 U3_3 U3_4 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_5 U3_4 U3_5 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_6 U3_5 U3_6 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_7 U3_6 U3_7 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU3_8 U3_7 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU2_1 S2 U2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU2_2 U2_1 U2_2 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU2_3 U2_2 U2_3 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU2_4 U2_3 S1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU1_1 S1 U1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU1_2 U1_1 S0 VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
-XRU0_1 S0 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=11.35
+* trim segments, binary, 5.59k unit
+XRU4_1 S4 U4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_2 U4_1 U4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_3 U4_2 U4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_4 U4_3 U4_4 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_5 U4_4 U4_5 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_6 U4_5 U4_6 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_7 U4_6 U4_7 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_8 U4_7 U4_8 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_9 U4_8 U4_9 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_10 U4_9 U4_10 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_11 U4_10 U4_11 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_12 U4_11 U4_12 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_13 U4_12 U4_13 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_14 U4_13 U4_14 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_15 U4_14 U4_15 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU4_16 U4_15 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_1 S3 U3_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_2 U3_1 U3_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_3 U3_2 U3_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_4 U3_3 U3_4 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_5 U3_4 U3_5 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_6 U3_5 U3_6 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_7 U3_6 U3_7 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU3_8 U3_7 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU2_1 S2 U2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU2_2 U2_1 U2_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU2_3 U2_2 U2_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU2_4 U2_3 S1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU1_1 S1 U1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU1_2 U1_1 S0 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+XRU0_1 S0 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
 
 * trim shorts, driven straight from the code
 * W=20 keeps R_on near 50 ohm on a 1.45 V rail, a hundredth of the unit, so the 01111 to 10000 step stays positive

@@ -218,9 +218,9 @@ def test_command_lines(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "vfall_mv = 1525.000"
 
     # As a module: progress, then the figures, then the code; the code file holds the code.
-    # The command uses the circuit divider: ratio(16) = 0.386932, ratio(20) = 0.382104,
-    # ratio(21) = 0.380885, ratio(22) = 0.379661, so V(20) = 1544.27, V(21) = 1549.21 and
-    # V(22) = 1554.20 mV from 1525 mV at code 16, and code 21 is nearest.
+    # The command uses the circuit divider: ratio(16) = 0.386066, ratio(21) = 0.380294,
+    # ratio(22) = 0.379126, so V(21) = 1548.15 and V(22) = 1552.91 mV from 1525 mV at
+    # code 16, and code 21 is nearest.
     output = tmp_path / "code.txt"
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
     result = subprocess.run(
@@ -236,9 +236,9 @@ def test_command_lines(tmp_path, capsys):
 
 
 def test_circuit_divider_step():
-    # Circuit values: Rb(16) = 1.0725e6 + 15 * 5.858e3 = 1.16037e6, Rb(17) = 1.15451e6
-    #   ratio(16) = 1.16037 / 2.99890 = 0.386932, ratio(17) = 1.15451 / 2.99304 = 0.385732
-    #   V(17) = 1550 * 0.386932 / 0.385732 = 1554.82 mV, one step of 4.82 mV
+    # Circuit values: Rb(16) = 1.07246e6 + 15 * 5.5787e3 = 1.15614e6, Rb(17) = 1.15056e6
+    #   ratio(16) = 1.15614 / 2.99467 = 0.386066, ratio(17) = 1.15056 / 2.98909 = 0.384920
+    #   V(17) = 1550 * 0.386066 / 0.384920 = 1554.61 mV, one step of 4.61 mV
     print("circuit divider step at code 16")
     step = Divider().vfall_mv(17, 1550.0) - 1550.0
-    assert step == pytest.approx(4.82, abs=0.02)
+    assert step == pytest.approx(4.61, abs=0.02)

@@ -9,13 +9,14 @@ DEFAULT_CODE = 16
 
 @dataclass(frozen=True)
 class Divider:
-    # Defaults are the values of cells/nectar_divider.spice at tt, 27 C, measured with
-    # benches/blocks/divider.sp (schematic)
+    # Defaults are the values of cells/nectar_divider.spice at tt, 27 C (schematic). Rtop is
+    # from benches/blocks/divider.sp; R0 and u follow from the tap ratios at codes 0 and 31
+    # (0.403835 and 0.368417 at an operating point with the hysteresis shorted).
 
     # R0: bottom ladder with every segment shorted (code 31), switch R_on included
-    bottom_base_ohm: float = 1.0725e6
+    bottom_base_ohm: float = 1.07246e6
     # u: weight of the lowest ladder segment; segment b weighs u * 2**b
-    bottom_step_ohm: float = 5.858e3
+    bottom_step_ohm: float = 5.5787e3
     # Rtop: fixed top resistor, hysteresis segments shorted
     top_ohm: float = 1.83853e6
 

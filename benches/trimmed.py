@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+# Trimmed-part benches: production trim, then the bench's own runs
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from nectar.ramp import RampError, falling_threshold_mv, read_ramp  # noqa: E402
+from nectar.trim import trim  # noqa: E402
+
+TOP = ROOT / "cells" / "nectar_top.spice"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def monitor(rail, code, hyst=1, trimok="rail", suffix=""):
+    # One whole monitor fed from its rail through 10 ohm, pins through 1 k, NRST into 1 pF
+    vdd = f"VDD{suffix}"
+    lines = [f"Rrail{suffix} {rail} {vdd} 10"]
+    for bit in range(5):
+        lines.append(f"Rtrim{suffix}{bit} T{suffix}{bit} {vdd if code >> bit & 1 else '0'} 1k")
+    for bit in range(2):
+        lines.append(f"Rhyst{suffix}{bit} H{suffix}{bit} {vdd if hyst >> bit & 1 else '0'} 1k")
+    lines.append(f"Rtrimok{suffix} TOK{suffix} {vdd if trimok == 'rail' else '0'} 1k")
+    ports = " ".join([f"T{suffix}{bit}" for bit in range(5)] + [f"H{suffix}0", f"H{suffix}1"])
+    lines.append(f"Xdut{suffix} {vdd} 0 {ports} TOK{suffix} NRST{suffix} BGOK{suffix} nectar_top")
+    lines.append(f"Cnrst{suffix} NRST{suffix} 0 1p")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, circuit, control):
+    # Write the deck beside the sign-off's header and netlist, run it, return its figures
+    deck = folder() / f"{name}.sp"
+    deck.write_text(f"""nectar-sentry {name}
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{TOP}"
+{circuit}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+""")
+    print(f"running {name}", flush=True)
+    log = folder() / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=folder())
+    text = log.read_text()
+    if done.returncode != 0 or ERROR.search(text):
+        line = ERROR.search(text)
+        raise BenchError(f"{name}: ngspice failed ({line.group(0) if line else 'exit ' + str(done.returncode)}), see {log}")
+    return {match[1]: float(match[2]) for match in map(VALUE.match, text.splitlines()) if match}
+
+
+def trim_code():
+    # Run the untrimmed falling ramp at 27 C and 1.8 V, then the trim procedure
+    ramp = folder() / "untrimmed.txt"
+    circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 1.525m 1.35)\n" + monitor("RAIL", 16)
+    simulate("untrimmed", circuit, f"option temp=27\nsave v(vdd) v(nrst)\ntran 1u 1.525m\nwrdata {ramp} v(vdd) v(nrst)")
+    code = trim(ramp, output=folder() / "code.txt", report=lambda line: print("  " + line.replace(" = ", ": ")))
+    print(f"code = {code}")
+    return code
+
+
+def crossing_mv(path, rising):
+    # Rail at the first crossing of NRST through VDD/2 in one direction
+    ramp = read_ramp(path)
+    above = ramp.nrst - 0.5 * ramp.vdd
+    for index in range(1, len(above)):
+        if ramp.vdd[index] < 0.9:
+            continue
+        if (above[index - 1] < 0 <= above[index]) if rising else (above[index - 1] >= 0 > above[index]):
+            share = above[index - 1] / (above[index - 1] - above[index])
+            return 1000 * (ramp.vdd[index - 1] + share * (ramp.vdd[index] - ramp.vdd[index - 1]))
+    raise BenchError(f"NRST never {'rises' if rising else 'falls'} through VDD/2 in {path}")
+
+
+def bench_trim():
+    code = trim_code()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Ramp fast to 1.4 V, then up to the corner rail and back at 0.4 V/ms
+    top = (vdd - 1.4) / 400
+    rise_end = 400e-6 + top
+    fall_end = rise_end + 100e-6 + top
+    ramp = folder() / "trimmed.txt"
+    circuit = (f"Vrail RAIL 0 PWL(0 0 200u 1.4 400u 1.4 {rise_end} {vdd} {rise_end + 100e-6} {vdd} {fall_end} 1.4)\n"
+               + monitor("RAIL", code))
+    simulate("trimmed", circuit, f"save v(vdd) v(nrst)\ntran 1u {fall_end}\nwrdata {ramp} v(vdd) v(nrst)")
+
+    # Rising threshold on the way up, falling threshold after it
+    vrise = crossing_mv(ramp, rising=True)
+    vfall = falling_threshold_mv(ramp)
+    print(f"vrise_mv = {vrise:.2f}")
+    print(f"vfall_mv = {vfall:.2f}")
+    print(f"hyst_mv = {vrise - vfall:.2f}")
+
+
+def bench_por():
+    code = trim_code()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Ramp 0 to the rail in 100 us and in 1 us, and once with TRIMOK held low
+    circuit = "\n".join([
+        f"Vslow SLOW 0 PWL(0 0 100u {vdd})", monitor("SLOW", code, suffix="s"),
+        f"Vfast FAST 0 PWL(0 0 1u {vdd})", monitor("FAST", code, suffix="f"),
+        f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h")])
+    control = """save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth)
+tran 10n 200u
+meas tran slow_from when v(vdds)=0.9 rise=1
+meas tran slow_to when v(vdds)=1.53 rise=1
+let slow_share = v(nrsts)/v(vdds)
+meas tran slow_max max slow_share from=slow_from to=slow_to
+meas tran fast_from when v(vddf)=0.9 rise=1
+meas tran fast_to when v(vddf)=1.53 rise=1
+let fast_share = v(nrstf)/v(vddf)
+meas tran fast_max max fast_share from=fast_from to=fast_to
+meas tran held_from when v(vddh)=0.9 rise=1
+let held_share = v(nrsth)/v(vddh)
+meas tran held_max max held_share from=held_from to=200u"""
+    figures = simulate("ramps", circuit, control)
+
+    # The window ends at 1.53 V, the lowest trimmed falling threshold, below any rising one
+    worst = max(figures["slow_max"], figures["fast_max"])
+    print(f"slow_pct = {100 * figures['slow_max']:.3f}")
+    print(f"fast_pct = {100 * figures['fast_max']:.3f}")
+    print(f"trimok_low_pct = {100 * figures['held_max']:.3f}")
+    print(f"nrst_max_pct = {100 * worst:.3f}")
+
+
+def bench_step():
+    code = trim_code()
+
+    # Power up to 1.8 V, settle, then step to 1.45 V with a 1 us edge at 400 us
+    circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 401u 1.45 450u 1.45)\n" + monitor("RAIL", code)
+    control = """save v(vdd) v(nrst)
+tran 20n 450u
+meas tran released find v(nrst) at=399u
+meas tran t_low when v(nrst)=0.725 fall=1 td=400u
+let t_assert_us = (t_low - 400u)*1e6
+print t_assert_us released"""
+    figures = simulate("step", circuit, control)
+    if figures["released"] < 0.9:
+        raise BenchError(f"NRST was not released before the step ({figures['released']:.3f} V)")
+    print(f"t_assert_us = {figures['t_assert_us']:.3f}")
+
+
+def bench_ripple():
+    code = trim_code()
+
+    # Settle on 1.70 V, then 50 mV peak at 1 MHz for 50 us
+    circuit = ("Vdc RDC 0 PWL(0 0 200u 1.7)\nVac RAIL RDC SIN(0 0.05 1meg 400u)\n" + monitor("RAIL", code))
+    control = """save v(vdd) v(nrst)
+tran 10n 450u
+meas tran released find v(nrst) at=399u
+let share = v(nrst)/v(vdd)
+meas tran lowest min share from=400u to=450u
+print lowest released"""
+    figures = simulate("ripple", circuit, control)
+    if figures["released"] < 0.9:
+        raise BenchError(f"NRST was not released before the ripple ({figures['released']:.3f} V)")
+    print(f"nrst_min_pct = {100 * figures['lowest']:.2f}")
+
+
+BENCHES = {"trim": bench_trim, "por": bench_por, "step": bench_step, "ripple": bench_ripple}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: trimmed.py {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except (BenchError, RampError, KeyError) as error:
+        sys.exit(f"error: {error}")
