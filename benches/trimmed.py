@@ -68,10 +68,11 @@ set wr_vecnames
 
 
 def trim_code():
-    # Run the untrimmed falling ramp at 27 C and 1.8 V, then the trim procedure
+    # Run the untrimmed ramp at 27 C: up to 1.8 V, fast to 1.65 V, then down to 1.4 V at
+    # 0.1 V/ms, as slow as the trimmed benches read their thresholds
     ramp = folder() / "untrimmed.txt"
-    circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 1.525m 1.35)\n" + monitor("RAIL", 16)
-    simulate("untrimmed", circuit, f"option temp=27\nsave v(vdd) v(nrst)\ntran 1u 1.525m\nwrdata {ramp} v(vdd) v(nrst)")
+    circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)\n" + monitor("RAIL", 16)
+    simulate("untrimmed", circuit, f"option temp=27\nsave v(vdd) v(nrst)\ntran 2u 2.95m\nwrdata {ramp} v(vdd) v(nrst)")
     code = trim(ramp, output=folder() / "code.txt", report=lambda line: print("  " + line.replace(" = ", ": ")))
     print(f"code = {code}")
     return code
@@ -94,14 +95,20 @@ def bench_trim():
     code = trim_code()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Ramp fast to 1.4 V, then up to the corner rail and back at 0.4 V/ms
-    top = (vdd - 1.4) / 400
-    rise_end = 400e-6 + top
-    fall_end = rise_end + 100e-6 + top
+    # Ramp fast to 1.5 V, at 0.1 V/ms through the rising thresholds, fast to the corner
+    # rail, then fast to 1.6 V and at 0.1 V/ms through the falling thresholds. The slow
+    # windows keep the error of the bandgap loop under 0.5 mV.
+    slow = min(vdd, 1.66)
+    points = [(0, 0), (200e-6, 1.5), (400e-6, 1.5)]
+    points.append((points[-1][0] + (slow - 1.5) / 100, slow))
+    points.append((points[-1][0] + 50e-6, vdd))
+    points.append((points[-1][0] + 100e-6, vdd))
+    points.append((points[-1][0] + 50e-6, min(vdd, 1.6)))
+    points.append((points[-1][0] + (min(vdd, 1.6) - 1.5) / 100, 1.5))
+    end = points[-1][0]
     ramp = folder() / "trimmed.txt"
-    circuit = (f"Vrail RAIL 0 PWL(0 0 200u 1.4 400u 1.4 {rise_end} {vdd} {rise_end + 100e-6} {vdd} {fall_end} 1.4)\n"
-               + monitor("RAIL", code))
-    simulate("trimmed", circuit, f"save v(vdd) v(nrst)\ntran 1u {fall_end}\nwrdata {ramp} v(vdd) v(nrst)")
+    circuit = f"Vrail RAIL 0 PWL({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in points)})\n" + monitor("RAIL", code)
+    simulate("trimmed", circuit, f"save v(vdd) v(nrst)\ntran 2u {end:.6g}\nwrdata {ramp} v(vdd) v(nrst)")
 
     # Rising threshold on the way up, falling threshold after it
     vrise = crossing_mv(ramp, rising=True)

@@ -242,3 +242,19 @@ def test_circuit_divider_step():
     print("circuit divider step at code 16")
     step = Divider().vfall_mv(17, 1550.0) - 1550.0
     assert step == pytest.approx(4.61, abs=0.02)
+
+
+def test_crossing_with_dense_samples_and_blip(tmp_path):
+    # A simulator's output: 0.1 V/ms fall sampled every 2 us, then 40 samples 1 ns apart at
+    # the NRST edge, where the rail rises by 20 uV. The crossing is at 1.540 V.
+    print("dense samples at the edge")
+    vdd = list(np.linspace(1.60, 1.5400, 301))
+    nrst = [value for value in vdd]
+    edge_vdd = [1.5400 + 20e-6 * np.sin(np.pi * k / 39) for k in range(40)]
+    edge_nrst = [1.5400 * (1 - k / 39) for k in range(40)]
+    tail = list(np.linspace(1.5398, 1.45, 200))
+    vdd += edge_vdd + tail
+    nrst += edge_nrst + [0.0] * len(tail)
+    path = tmp_path / "dense.csv"
+    path.write_text("vdd,nrst\n" + "".join(f"{v:.7f},{n:.7f}\n" for v, n in zip(vdd, nrst)))
+    assert falling_threshold_mv(path) == pytest.approx(1540.0, abs=0.1)

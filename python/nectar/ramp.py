@@ -11,6 +11,8 @@ MIN_SAMPLES = 10
 POWERED_V = 0.9
 # The rail must fall by more than this from the first to the last sample
 MIN_FALL_V = 0.1
+# Rail change that shows the direction of the ramp at a crossing
+DIRECTION_V = 1e-3
 # A rail above this was written in millivolts or is not a rail at all
 MAX_RAIL_V = 10.0
 
@@ -130,9 +132,12 @@ def falling_threshold(ramp):
             f"{source}: no falling crossing of NRST through VDD/2 with VDD >= {POWERED_V} V")
     i = int(falls[0])
 
-    # Check that the rail falls around the crossing
-    low, top = max(0, i - 2), min(len(vdd) - 1, i + 3)
-    if not vdd[top] < vdd[low]:
+    # Check that the rail falls around the crossing, between the nearest samples on either
+    # side that differ from it by more than DIRECTION_V. A simulator takes tiny steps at the
+    # edge, where the supply current can lift the rail by microvolts.
+    before = np.flatnonzero(np.abs(vdd[:i + 1] - vdd[i]) > DIRECTION_V)
+    after = np.flatnonzero(np.abs(vdd[i + 1:] - vdd[i]) > DIRECTION_V)
+    if len(before) == 0 or len(after) == 0 or not vdd[i + 1 + after[0]] < vdd[before[-1]]:
         raise RampError(
             f"{source}: NRST falls at VDD = {vdd[i]:.4f} V on a part of the ramp where VDD "
             "does not fall")
