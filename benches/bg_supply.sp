@@ -38,11 +38,14 @@ meas tran vmin_1mv_v find v(vdd) at=t_1mv
 meas tran t_1pct when v(xdut.vref)=$&low_1pct fall=1 td=2.65m
 meas tran vmin_1pct_v find v(vdd) at=t_1pct
 
-* NRST above VDD/2 below 1.45 V on the fall
-meas tran t_145 when v(vdd)=1.45 fall=1 td=2.65m
+* largest NRST share of the rail below 1.45 V, on the rise and on the fall
 let share = v(nrst)/v(vdd)
+meas tran t_145_up when v(vdd)=1.45 rise=1
+meas tran nrst_rise_max max share from=100u to=t_145_up
+meas tran t_145 when v(vdd)=1.45 fall=1 td=2.65m
 meas tran nrst_low_max max share from=t_145 to=5.35m
+let nrst_rise_max_pct = 100*nrst_rise_max
 let nrst_low_max_pct = 100*nrst_low_max
-print bgok_rise_v bgok_fall_v vref_top vmin_1mv_v vmin_1pct_v nrst_low_max_pct
+print bgok_rise_v bgok_fall_v vref_top vmin_1mv_v vmin_1pct_v nrst_rise_max_pct nrst_low_max_pct
 .endc
 .end

@@ -13,7 +13,7 @@ from nectar.ramp import RampError, falling_threshold_mv, read_ramp  # noqa: E402
 from nectar.trim import trim  # noqa: E402
 
 TOP = ROOT / "cells" / "nectar_top.spice"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 

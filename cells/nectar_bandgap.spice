@@ -28,14 +28,15 @@ XR4T VREF VCMP VSS sky130_fd_pr__res_high_po w=0.69 l=841
 XR4B VCMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2391
 
 * PMOS master and mirror, 0.5 uA each
-* W/L = 4 keeps V_SG near 1.0 V at ss -40 C; 100 um2 for current matching
-XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP1 VA PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2 VB PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP3 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L = 20 on every PG leg: 400 um2 in moderate inversion matches to 0.3%, where
+* W/L = 4 in weak inversion gave 1% and a 2% spread of Vref
+XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1 VA PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2 VB PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP3 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias leg for IBN, 0.1 uA
-XMP4 IBN PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 IBN PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * driver stage into the master
@@ -69,7 +70,7 @@ XMP10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80
 * 0.1 to 0.27 V of rail before the reference moves by 1% (bg_supply bench, all three
 * corners). The tail node barely moves with temperature, so a resistor stands for it.
 XMPR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRR GR NR VSS sky130_fd_pr__res_high_po w=0.35 l=1900
+XRR GR NR VSS sky130_fd_pr__res_high_po w=0.35 l=2100
 XMNR NR IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the replica current against three eighths: HOK high while the replica runs
 XMPH HOK GR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -12,7 +12,7 @@ XMNW WB WB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 * Both are sensed at three-quarter taps, like the OTA. VREP exceeds VA only when the
 * branch carries more than 1.25 V_BE/R3. With the pnps off the ratio is exactly 1.0,
 * and in regulation it is 1.5 to 2.2.
-XMP1 VREP PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1 VREP PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRREPT VREP VREPT VSS sky130_fd_pr__res_high_po w=0.69 l=1018
 XRREPB VREPT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3053
 
@@ -46,7 +46,7 @@ XMP28 OUT OUT CS CS sky130_fd_pr__pfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.
 * A tenth of the master current against a sink of a twentieth of what the driver asks
 * for: LOK is high in regulation and falls when the master delivers less than half of the
 * driver's demand, which happens when the rail is too low for the mirror.
-XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN9 LOK NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=1 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * regulation good: RUN, LOK and headroom
@@ -57,19 +57,24 @@ XMN12 NOTOK RUN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XMN13 N1 LOK N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN32 N2 HOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* delay, 25 nA into 3.3 pF, about 100 us
-* Charging is slow and discharging is immediate, so BGOK rises well after Vref has
-* settled from a start-up overshoot and falls at once.
-XMP14 DS PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP15 DLY NOTOK DS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN16 DLY NOTOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* delay, 3.3 pF to VDD run down by 24 nA of the always-on bias, about 100 us
+* DLY starts at VDD with the rail and is pulled back there at once whenever regulation
+* is lost. Only the always-on bias runs it down, so a start-up overshoot of the bandgap
+* current cannot shorten the delay.
+XMP33 OKALL NOTOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN34 OKALL NOTOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP15 DLY OKALL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN16 DLY OKALL DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN14 DS WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCDLY VDD DLY sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* output buffer
-XMP17 DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN18 DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMP19 BGOK DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN20 BGOK DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output buffer, three inverters
+XMP17 D1 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN18 D1 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMP35 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN36 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMP19 BGOK D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN20 BGOK D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 CWREP VREP VSS 10f
@@ -84,7 +89,9 @@ CWWB WB VSS 5f
 CWNOK NOTOK VSS 5f
 CWN2 N2 VSS 1f
 CWDS DS VSS 3f
-CWDB DLYB VSS 5f
+CWD1 D1 VSS 3f
+CWD2 D2 VSS 3f
+CWOKA OKALL VSS 3f
 CWBG BGOK VSS 20f
 
 .ends nectar_bg_start
