@@ -40,12 +40,12 @@ def monitor(rail, code, hyst=1, trimok="rail", suffix=""):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, circuit, control):
+def simulate(name, circuit, control, netlist=None):
     # Write the deck beside the sign-off's header and netlist, run it, return its figures
     deck = folder() / f"{name}.sp"
     deck.write_text(f"""nectar-sentry {name}
 .include "{os.environ['SIGNOFF_HEADER']}"
-.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{netlist or os.environ['SIGNOFF_NETLIST']}"
 .include "{TOP}"
 {circuit}
 .control
@@ -128,7 +128,7 @@ def bench_por():
         f"Vfast FAST 0 PWL(0 0 1u {vdd})", monitor("FAST", code, suffix="f"),
         f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h")])
     control = """save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth)
-tran 10n 200u
+tran 0.1u 200u
 meas tran slow_from when v(vdds)=0.9 rise=1
 meas tran slow_to when v(vdds)=1.53 rise=1
 let slow_share = v(nrsts)/v(vdds)
@@ -156,7 +156,7 @@ def bench_step():
     # Power up to 1.8 V, settle, then step to 1.45 V with a 1 us edge at 400 us
     circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 401u 1.45 450u 1.45)\n" + monitor("RAIL", code)
     control = """save v(vdd) v(nrst)
-tran 20n 450u
+tran 0.1u 450u
 meas tran released find v(nrst) at=399u
 meas tran t_low when v(nrst)=0.725 fall=1 td=400u
 let t_assert_us = (t_low - 400u)*1e6
@@ -173,7 +173,7 @@ def bench_ripple():
     # Settle on 1.70 V, then 50 mV peak at 1 MHz for 50 us
     circuit = ("Vdc RDC 0 PWL(0 0 200u 1.7)\nVac RAIL RDC SIN(0 0.05 1meg 400u)\n" + monitor("RAIL", code))
     control = """save v(vdd) v(nrst)
-tran 10n 450u
+tran 50n 450u
 meas tran released find v(nrst) at=399u
 let share = v(nrst)/v(vdd)
 meas tran lowest min share from=400u to=450u

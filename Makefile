@@ -1,0 +1,39 @@
+# nectar-sentry
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/nectar.toml
+
+.PHONY: setup demo test pytest signoff pending review-runs plots clean
+
+# install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet -r python/requirements.txt
+
+# whole monitor at typical: thresholds printed, plot in build/demo
+demo: setup
+	$(PYTHON) scripts/demo.py
+
+# what CI runs
+test: setup pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# design-review runs at the corners, recorded in doc/review-runs.md
+review-runs:
+	bash scripts/review_runs.sh > doc/review-runs.md
+
+# datasheet curves from the demo run
+plots: demo
+	cp build/demo/nectar_demo.png doc/nectar_demo.png
+
+clean:
+	rm -rf build

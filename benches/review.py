@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+# Design-review runs: start-up with forced offsets, release point, hysteresis codes
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from trimmed import BenchError, falling_threshold_mv, folder, monitor, simulate  # noqa: E402
+
+# Three sigma of the OTA input error (0.57 mV at the taps, spread bench) and of one
+# mirror leg (0.3%, 400 um2 in moderate inversion), rounded up
+OTA_OFFSET_V = 2e-3
+MIRROR_SHARE = 0.01
+
+
+def netlist_with(offset_v, mirror_share):
+    # Copy the sign-off's netlist with an offset source on the OTA's VB input and one
+    # mirror leg widened; the copy lives in the run folder only
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    pair = re.compile(r"^XMN7 X VBT TAIL VSS (.*)$", re.M)
+    leg = re.compile(r"^(XMP2 VB PG VDD VDD sky130_fd_pr__pfet_01v8 w=)([0-9.]+)", re.M)
+    if not pair.search(text) or not leg.search(text):
+        raise BenchError("the bandgap netlist no longer has the OTA input or mirror leg this run edits")
+    text = pair.sub(lambda match: f"XMN7 X VBTO TAIL VSS {match[1]}\nVofs VBTO VBT DC {offset_v:g}", text)
+    text = leg.sub(lambda match: f"{match[1]}{float(match[2]) * (1 + mirror_share):g}", text)
+    copy = folder() / f"cells_{offset_v:+g}_{mirror_share:+g}.spice"
+    copy.write_text(text)
+    return copy
+
+
+def start_offsets():
+    # Start on a 1 us and a 100 us ramp with the OTA offset and a mirror leg at +-3 sigma
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    lowest, highest = [], []
+    for offset in (-OTA_OFFSET_V, OTA_OFFSET_V):
+        for share in (-MIRROR_SHARE, MIRROR_SHARE):
+            netlist = netlist_with(offset, share)
+            circuit = "\n".join([f"Vfast SF 0 PWL(0 0 1u {vdd})", monitor("SF", 16, suffix="f"),
+                                 f"Vslow SS 0 PWL(0 0 100u {vdd})", monitor("SS", 16, suffix="s")])
+            control = """save v(xdutf.vref) v(xduts.vref) v(bgokf) v(bgoks)
+tran 0.2u 200u
+meas tran vref_fast find v(xdutf.vref) at=101u
+meas tran vref_slow find v(xduts.vref) at=200u
+meas tran bgok_fast find v(bgokf) at=200u
+meas tran bgok_slow find v(bgoks) at=200u"""
+            name = f"start_{offset * 1e3:+.0f}mv_{share * 100:+.0f}pct"
+            figures = simulate(name, circuit, control, netlist)
+            for key in ("vref_fast", "vref_slow"):
+                print(f"  {name} {key}: {1000 * figures[key]:.1f} mV")
+            lowest.append(min(figures["vref_fast"], figures["vref_slow"]))
+            highest.append(max(figures["vref_fast"], figures["vref_slow"]))
+    print(f"offset_vref_min_mv = {1000 * min(lowest):.1f}")
+    print(f"offset_vref_max_mv = {1000 * max(highest):.1f}")
+
+
+def release_point():
+    # Open the loop at the driver gate and sweep the drive from full current to none. The
+    # balance of the OTA inputs marks the regulated point, and the ratio test must let go
+    # between it and the pnp-off state.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    circuit = f"""Vrail VDD 0 {vdd}
+Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT BGOK STB WB HOK nectar_bg_start
+Cload VCMP 0 50f
+Vdrive DRV 0 PWL(0 0.3 2m {vdd})"""
+    control = """save v(vref) v(vat) v(xbandgap.vbt) v(xstart.run)
+tran 2u 2m
+let balance = v(vat) - v(xbandgap.vbt)
+meas tran t_balance when balance=0 rise=1
+meas tran vref_balance find v(vref) at=t_balance
+meas tran t_release when v(xstart.run)=0.9 fall=last
+meas tran vref_release find v(vref) at=t_release
+meas tran run_end find v(xstart.run) at=2m"""
+    figures = simulate("release", circuit, control)
+    if figures["run_end"] > 0.9:
+        raise BenchError("the ratio test still passes with no branch current")
+    share = figures["vref_release"] / figures["vref_balance"]
+    print(f"  regulated Vref {1000 * figures['vref_balance']:.1f} mV, ratio test lets go at {1000 * figures['vref_release']:.1f} mV")
+    print(f"release_share_pct = {100 * share:.1f}")
+
+
+def hysteresis_codes():
+    # Falling threshold at HYST = 0, 1 and 3 on one slow ramp each, default trim code
+    thresholds = {}
+    for hyst in (0, 1, 3):
+        ramp = folder() / f"hyst{hyst}.txt"
+        circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)\n" + monitor("RAIL", 16, hyst=hyst)
+        simulate(f"hyst{hyst}", circuit, f"save v(vdd) v(nrst)\ntran 2u 2.95m\nwrdata {ramp} v(vdd) v(nrst)")
+        thresholds[hyst] = falling_threshold_mv(ramp)
+        print(f"vfall_hyst{hyst}_mv = {thresholds[hyst]:.2f}")
+    print(f"hyst_shift_mv = {max(thresholds.values()) - min(thresholds.values()):.2f}")
+
+
+RUNS = {"start_offsets": start_offsets, "release": release_point, "hysteresis": hysteresis_codes}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in RUNS:
+        sys.exit(f"usage: review.py {{{','.join(RUNS)}}}")
+    try:
+        RUNS[sys.argv[1]]()
+    except (BenchError, KeyError, ValueError) as error:
+        sys.exit(f"error: {error}")
