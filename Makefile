@@ -14,8 +14,10 @@ setup:
 demo: setup
 	$(PYTHON) scripts/demo.py
 
-# what CI runs
-test: setup pytest signoff pending
+# what CI runs: pytest, the whole sign-off, then the list of what is open
+test: setup pytest
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-# Test setup: import the project package from python/ without installing it.
+# Package path for the tests
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-# Tests of the production trim procedure: ramp reading, crossing, code choice, command line.
+# Trim procedure tests
 import os
 import subprocess
 import sys

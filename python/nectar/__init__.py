@@ -1,1 +1,1 @@
-# nectar: production trim of the nectar-sentry brown-out monitor.
+# nectar trim package

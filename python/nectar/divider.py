@@ -1,4 +1,4 @@
-# Trim divider: the resistive divider that moves the falling threshold with the code.
+# Trim divider model
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,4 +1,4 @@
-# Rail ramp: read the VDD and NRST samples and find the falling threshold.
+# Rail ramp reader
 import argparse
 import sys
 from dataclasses import dataclass

@@ -1,4 +1,4 @@
-# Production trim: choose the 5-bit trim code from one untrimmed falling ramp at 27 C.
+# Production trim procedure
 import argparse
 import os
 import sys

@@ -41,3 +41,48 @@ Seen in the bg_start bench at ss_cold: ngspice found no operating point even wit
 The kit's nfet_01v8 model bin at W = 0.42 um, L = 20 um fails at ss and -40 C (a single device
 with all terminals at 0 V shows it).
 Fix: the keeper uses W = 0.5 um. No nfet_01v8 of W = 0.42 um and L = 20 um is used.
+
+## NRST released at 1.18 V on a slow fall
+Seen in the func bench at tt: after the falling threshold, NRST rose again at a 1.18 V rail.
+Below 1.25 V the OTA output reached its tail node, Vref fell faster than the rail, and the
+comparator saw the tap above VCMP. BGOK stayed high, because its ratio test lets go only at
+two thirds of the current at 27 C.
+Fix: BGOK also needs HOK, from a replica of the driver path that starves 0.02 to 0.13 V of
+rail before Vref moves by 1%. A first sense, an LVT device between the OTA output and its
+tail, tripped at 1.10 V at ff_hot and at 1.59 V at ss_cold, because its threshold falls with
+temperature while the margin it reads rises, so it was replaced.
+
+## Untrimmed spread of 2.1% sigma
+Seen in the first 30-sample spread run at tt: the falling threshold had a 32.8 mV sigma against
+a 62 mV limit at three sigma.
+The PMOS mirror legs (W/L = 4, 100 um2) ran in weak inversion, where each leg matched to only
+about 1%.
+Fix: every PG leg has L = 20 um, so the main legs are 400 um2 in moderate inversion. The sigma
+fell to 16.7 mV.
+
+## BGOK pulse during start-up at ff_hot
+Seen in bg_supply at ff_hot: NRST rose to the rail at 1.05 V on the rising ramp.
+The delay capacitor was charged by a mirror of the bandgap current, and the start-up overshoot
+charged it within microseconds while the comparator still read a low reference.
+Fix: the delay capacitor now sits at VDD and is run down by 24 nA of the always-on bias, which
+the bandgap current cannot speed up.
+
+## Thresholds moved with the ramp rate
+Seen in the trim bench: the hysteresis read 5 to 8 mV larger on a 0.4 V/ms ramp than on a
+0.1 V/ms one.
+The bandgap loop lags a moving rail by about 2 mV at the reference.
+Fix: the trim procedure's ramp and the trimmed benches cross the thresholds at 0.1 V/ms.
+
+## Falling crossing rejected on the simulator's edge steps
+Seen in the trim bench at tt, -40 C: the trim procedure refused a good ramp, saying the rail did
+not fall at the crossing.
+ngspice takes nanosecond steps at the NRST edge, where the supply current lifts the rail by
+microvolts, and the direction check compared samples only two steps away.
+Fix: the check compares the nearest samples that differ from the crossing by more than 1 mV,
+with a test of dense samples and an upward blip at the edge.
+
+## DC sweep too slow for the threshold benches
+Seen in the first steps bench: a falling DC sweep of the whole circuit stepped through gmin at
+nearly every point and took two minutes a code.
+Fix: the steps and spread benches read the thresholds from slow transient ramps (0.6 and
+0.1 V/ms), one sawtooth a code.
