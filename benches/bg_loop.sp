@@ -1,7 +1,8 @@
 nectar bandgap loop gain, broken at the driver gate
 
-* rail
-Vdd VDD 0 {vdd}
+* rail through 10 ohm
+Vdd RAIL 0 {vdd}
+Rrail RAIL VDD 10
 
 * monitor blocks as in nectar_top, with OUT and DRV apart
 Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK nectar_bandgap

@@ -119,8 +119,9 @@ steps through gmin at nearly every point and takes minutes a sample.
 | bg_start | Vref after fast and slow ramps | 1.8 |
 
 The times are wall seconds of one ngspice thread each, from the run of the results table.
-That whole run took 27 s of wall time and 160 s of CPU time on 8 cores. The clean-clone CI
-run, pytest and set-up included, took the time printed at the end of its log.
+That whole run took 27 s of wall time and 160 s of CPU time on 8 cores. `.ci/run` on a clean
+clone with an empty HOME, set-up and pytest included, took 29 s of wall time on 2026-12-25 and
+printed SIGNOFF OPEN.
 
 ## Documents
 
