@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trimmed import BenchError, falling_threshold_mv, folder, monitor, simulate  # noqa: E402
+from trimmed import BenchError, dispatch, falling_threshold_mv, folder, monitor, simulate  # noqa: E402
 
 # Three sigma of the OTA input error (0.57 mV at the taps, spread bench) and of one
 # mirror leg (0.3%, 400 um2 in moderate inversion), rounded up
@@ -39,12 +39,10 @@ def start_offsets():
             netlist = netlist_with(offset, share)
             circuit = "\n".join([f"Vfast SF 0 PWL(0 0 1u {vdd})", monitor("SF", 16, suffix="f"),
                                  f"Vslow SS 0 PWL(0 0 100u {vdd})", monitor("SS", 16, suffix="s")])
-            control = """save v(xdutf.vref) v(xduts.vref) v(bgokf) v(bgoks)
+            control = """save v(xdutf.vref) v(xduts.vref)
 tran 0.2u 200u
 meas tran vref_fast find v(xdutf.vref) at=101u
-meas tran vref_slow find v(xduts.vref) at=200u
-meas tran bgok_fast find v(bgokf) at=200u
-meas tran bgok_slow find v(bgoks) at=200u"""
+meas tran vref_slow find v(xduts.vref) at=200u"""
             name = f"start_{offset * 1e3:+.0f}mv_{share * 100:+.0f}pct"
             figures = simulate(name, circuit, control, netlist)
             for key in ("vref_fast", "vref_slow"):
@@ -93,12 +91,5 @@ def hysteresis_codes():
     print(f"hyst_shift_mv = {max(thresholds.values()) - min(thresholds.values()):.2f}")
 
 
-RUNS = {"start_offsets": start_offsets, "release": release_point, "hysteresis": hysteresis_codes}
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in RUNS:
-        sys.exit(f"usage: review.py {{{','.join(RUNS)}}}")
-    try:
-        RUNS[sys.argv[1]]()
-    except (BenchError, KeyError, ValueError) as error:
-        sys.exit(f"error: {error}")
+    dispatch({"start_offsets": start_offsets, "release": release_point, "hysteresis": hysteresis_codes})

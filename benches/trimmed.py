@@ -184,12 +184,16 @@ print lowest released"""
     print(f"nrst_min_pct = {100 * figures['lowest']:.2f}")
 
 
-BENCHES = {"trim": bench_trim, "por": bench_por, "step": bench_step, "ripple": bench_ripple}
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: trimmed.py {{{','.join(BENCHES)}}}")
+def dispatch(runs):
+    # Run the one bench named on the command line; a failed check exits non-zero
+    name = Path(sys.argv[0]).name
+    if len(sys.argv) != 2 or sys.argv[1] not in runs:
+        sys.exit(f"usage: {name} {{{','.join(runs)}}}")
     try:
-        BENCHES[sys.argv[1]]()
+        runs[sys.argv[1]]()
     except (BenchError, RampError, KeyError) as error:
         sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    dispatch({"trim": bench_trim, "por": bench_por, "step": bench_step, "ripple": bench_ripple})
