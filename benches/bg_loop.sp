@@ -24,7 +24,7 @@ Cbreak DRVDC 0 1
 .control
 set num_threads=1
 op
-print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.tail) v(ndg)
+print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.tail) v(ndg) v(xbandgap.ds)
 ac dec 20 1 10meg
 
 * loop gain T = -v(out)/v(drv), phase taken at its unity crossing

@@ -16,7 +16,7 @@ XQ2h VSS VSS QE sky130_fd_pr__pnp_05v5_W0p68L0p68
 * branch resistors, one width
 * R3 sets V_BE/R3 = 0.29 uA at 27 C; R3/R1 = 10.4 cancels the V_BE slope
 * The OTA senses taps at three quarters of V_BE, which moves its tail node down by
-* 0.2 V and lets the loop regulate from 1.35 V at ss -40 C.
+* 0.2 V. The reference holds within 1% down to 1.32 V at ss_cold (bg_supply bench).
 XR3AT VA VAT VSS sky130_fd_pr__res_high_po w=0.69 l=1272
 XR3AB VAT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3817
 XR3BT VB VBT VSS sky130_fd_pr__res_high_po w=0.69 l=1272
@@ -45,7 +45,7 @@ XMN5 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * The OTA drives a PMOS stage, so its output sits a V_SG below VDD like its own diode
 * side at any rail and temperature, which removes the rail-dependent systematic offset
 * of the 5T stage. The wide driver keeps that V_SG near 0.8 V, so the output stays off
-* its floor down to a 1.2 V rail at tt, and the 3 MOhm source resistor keeps the loop's
+* its floor down to about 1.24 V at tt, and the 3 MOhm source resistor keeps the loop's
 * transconductance, and so the unity-gain frequency, low. An NMOS mirror (x25) feeds
 * the PMOS master, so the OTA output never has to reach VDD - V_SG of the mirror.
 XRD VDD DS VSS sky130_fd_pr__res_high_po w=0.35 l=3000
@@ -55,7 +55,7 @@ XMNM PG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=2
 
 * OTA, 5T, LVT pair
 * pair 300 um2 each for 0.6 mV sigma; long L raises V_GS and lowers the tail node
-* tail 40 nA keeps the unity-gain frequency under 60 kHz
+* tail 40 nA keeps the unity-gain frequency near 12 kHz
 XMN6 TAIL IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN7 X VBT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMN8 OUT VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -66,8 +66,8 @@ XMP10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=1 ad=11.6 as=11.6 pd=80
 * headroom replica
 * The loop runs out of rail when the OTA output, a driver V_SG below VDD, falls to its
 * tail node plus a saturation voltage. The replica stacks a copy of the driver at ten
-* times its current density, 0.38 V across RR, and a sink of 0.2 uA, so it starves
-* 0.1 to 0.27 V of rail before the reference moves by 1% (bg_supply bench, all three
+* times its current density, about 0.4 V across RR, and a sink of 0.2 uA, so it starves
+* 0.02 to 0.13 V of rail before the reference moves by 1% (bg_supply bench, all three
 * corners). The tail node barely moves with temperature, so a resistor stands for it.
 XMPR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRR GR NR VSS sky130_fd_pr__res_high_po w=0.35 l=2100

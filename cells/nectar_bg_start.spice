@@ -31,16 +31,20 @@ XMN21 RUN WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=
 
 * start-up sink on the OTA output
 * It pulls the driver gate down with 0.3 uA, a mirror of the always-on bias, until the
-* ratio test passes. A diode 15 times the driver's W/L, switched in with the sink,
-* holds the driver gate where it asks for about 1.3 times the nominal current. Without
-* it the gate runs far past its operating point while the mirror gate is still
-* discharging, and the reference overshoots to the rail.
+* ratio test passes. The OTA loads mirror 0.1 uA of precharge back, and a clamp switched
+* in with the sink takes the rest, 0.2 uA at 1.8 V and about half that at 1.2 V, since
+* the bias follows the rail. The clamp is the driver scaled by five, with its source
+* resistor scaled down by five, so it holds the driver gate where the driver asks for
+* 1.2 to 2.5 times its regulated current. Without it the gate runs far past its
+* operating point while the mirror gate is still discharging, and the reference
+* overshoots to the rail.
 XMP23 STB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN24 STB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN7 OUT STB SK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN22 SK WB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
 XMP27 CS RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP28 OUT OUT CS CS sky130_fd_pr__pfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRC CS CR VSS sky130_fd_pr__res_high_po w=0.35 l=600
+XMP28 OUT OUT CR VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=14.5 as=14.5 pd=104 ps=104
 
 * driver-limit sense
 * A tenth of the master current against a sink of a twentieth of what the driver asks
@@ -83,6 +87,7 @@ CWY Y VSS 5f
 CWT TAIL VSS 5f
 CWSK SK VSS 2f
 CWCS CS VSS 2f
+CWCR CR VSS 3f
 CWSTB STB VSS 3f
 CWLOK LOK VSS 3f
 CWWB WB VSS 5f

@@ -17,7 +17,7 @@ The 5T OTA drove an NMOS stage, so its output sat one V_GS above ground while it
 V_SG below VDD. The systematic offset therefore followed the rail and temperature, and the loop
 gain of about 45 dB could not hide it.
 Fix: the OTA drives a PMOS stage whose V_SG tracks that of its loads, and an NMOS mirror feeds the
-PMOS master. Vref now moves 0.6 mV between 1.8 and 1.55 V at tt, 27 C.
+PMOS master. Vref now moves 0.9 mV between 1.8 and 1.55 V at tt, 27 C (bg_supply bench, schematic).
 
 ## OTA out of headroom at -40 C
 Seen at tt, -40 C: Vref dropped 160 mV at a 1.4 V rail.
@@ -29,12 +29,21 @@ Seen at tt: Vref rose to 1.7 V for 20 us after start-up and took 100 us to settl
 The start-up sink kept pulling the driver gate while the mirror gate was still discharging, and the
 OTA's load diode sat at VDD with no current, so the OTA could not pull back for tens of
 microseconds.
-Fix: a diode switched in with the sink holds the driver gate near 1.3 times the nominal current,
-and the load diode is biased with 0.1 uA while the start-up runs.
+Fix: a clamp switched in with the sink, a copy of the driver scaled by five, holds the driver gate
+where the driver asks for 1.2 to 2.5 times its regulated current, and the load diode is biased with
+0.1 uA while the start-up runs. Vref now peaks near 1.1 V for a few microseconds and settles within
+80 us of a 1 us ramp at tt (bg_start bench, schematic).
+
+## Start-up held near half current on a slow ramp at ff_hot
+Seen in bg_supply at ff_hot with the clamp first scaled by eight: Vref stayed near half its value
+until a 1.44 V rail.
+The sink and the precharge come from the always-on bias, which follows the rail, so at 1.2 V the
+clamp carried half its 1.8 V current and asked for less than the ratio test needs at 85 C.
+Fix: the clamp is scaled by five, so it asks for more than the regulated current from 1.2 V up.
 
 ## BGOK rose during the start-up overshoot
 Seen at tt on a 1 us ramp: BGOK rose 5 us after the ratio test passed, with Vref 16% high.
-Fix: the BGOK delay was lengthened to about 100 us (25 nA into 3.3 pF).
+Fix: the BGOK delay was lengthened to about 100 us with a 3.3 pF capacitor.
 
 ## No operating point at ss, -40 C
 Seen in the bg_start bench at ss_cold: ngspice found no operating point even with the rail at 0 V.
