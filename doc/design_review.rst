@@ -51,8 +51,8 @@ First review
      - Serious
      - Pair at 300 um2 each, loads at 400 um2. The OTA input error is 0.57 mV sigma at the
        taps. The mirror legs, moved to L = 20 um after the first mismatch run gave a 2.1%
-       sigma of the threshold, now dominate. The untrimmed threshold holds 43.6 mV at
-       mean plus three sigma against 62 mV. The Python error budget is not built.
+       sigma of the threshold, now dominate. The untrimmed threshold less 1550 mV spans
+       -51.5 to 50.6 mV at mean minus and plus three sigma, against 62 mV. The Python error budget is not built.
      - ``spread`` (30 samples at tt, prints the OTA input error). The budget is on the
        pending list.
    * - R5
@@ -80,14 +80,14 @@ First review
    * - R8
      - With equal taps the steps run 4.5 to 5.5 mV and the range is short.
      - Serious only with R4 unfixed
-     - Steps of 3.7 to 5.5 mV, monotonic, over a range of 1477 to 1620 mV at tt. Switch
+     - Steps of 3.5 to 5.6 mV, monotonic, over a range of 1477 to 1620 mV at tt. Switch
        on-resistance is about u/120.
      - ``steps`` at tt. The model's trim-yield run is on the pending list with the model.
    * - R9
      - Bottom hysteresis segments moved the falling threshold with HYST.
      - Minor
      - Hysteresis segments at the top, shorted while OK is high. The falling threshold
-       moves 0.07 mV between HYST = 0, 1 and 3 at tt.
+       moves 0.25 mV between HYST = 0, 1 and 3 at tt.
      - ``review_hysteresis`` at tt.
    * - R10
      - CPU time of the sign-off run.

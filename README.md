@@ -55,19 +55,19 @@ the production trim procedure takes from one untrimmed ramp at 27 C at each proc
 
 | Row | Limit | Result (schematic) | Where |
 |---|---|---|---|
-| Falling threshold, default codes | 1450 to 1650 mV | 1540.5 to 1546.6 mV | every corner |
-| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1537.1 to 1553.6 mV | worst at ff_hot, -40 C |
-| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 26.3 to 36.6 mV | worst at ss_cold, 85 C |
-| Rising threshold after trim | at most 1610 mV | 1589.4 mV | ff_hot, 85 C |
-| Untrimmed threshold less 1550 mV, mean +- 3 sigma | at most 62 mV | -43.8 to 43.6 mV | tt, 30 samples |
-| Same, stretch | at most 38.75 mV | 43.6 mV (missed) | tt, 30 samples |
-| Largest trim step, monotonic | at most 6 mV | 5.45 mV, monotonic | tt |
-| NRST on a 100 us and a 1 us ramp, from 0.9 V | at most 10% of VDD | 0.021% | ff_hot |
+| Falling threshold, default codes | 1450 to 1650 mV | 1540.0 to 1546.1 mV | every corner |
+| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1537.0 to 1553.4 mV | worst at ff_hot, -40 C |
+| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 25.3 to 36.7 mV | worst at ss_cold, 85 C |
+| Rising threshold after trim | at most 1610 mV | 1589.3 mV | ff_hot, 85 C |
+| Untrimmed threshold less 1550 mV, mean +- 3 sigma | at most 62 mV | -51.5 to 50.6 mV | tt, 30 samples |
+| Same, stretch | at most 38.75 mV | 50.6 mV (missed) | tt, 30 samples |
+| Largest trim step, monotonic | at most 6 mV | 5.56 mV, monotonic | tt |
+| NRST on a 100 us and a 1 us ramp, from 0.9 V | at most 10% of VDD | 0.022% | ff_hot |
 | Brown-out response, 1.8 to 1.45 V in 1 us | at most 5 us | 1.29 us | ss_cold |
 | Quiescent current at 1.8 V | at most 8 uA | 4.97 uA | tt |
 | Ripple immunity, 50 mV at 1 MHz on 1.70 V (stretch) | at least 90% | 99.94% | tt |
-| Bandgap phase margin | at least 45 deg | 54.9 deg | ss_cold |
-| Bandgap start-up, Vref 100 us after 1 us and 100 us ramps | 760 to 840 mV | 808.9 to 812.6 mV | every corner |
+| Bandgap phase margin | at least 45 deg | 56.5 deg | ss_cold |
+| Bandgap start-up, Vref 100 us after 1 us and 100 us ramps | 760 to 840 mV | 808.7 to 812.4 mV | every corner |
 
 The Verilog-A model, the control logic and the drawn bandgap are not built yet. Their rows
 stand in `signoff/pending`, which also lists every other part not built yet.

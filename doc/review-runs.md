@@ -6,18 +6,16 @@ Do not edit by hand.
 
 | bench | corner | figures |
 |---|---|---|
-| bg_supply | tt | t_bgok_rise=0.0010192, bgok_rise_v=1.3676, t_bgok_fall=0.0043241, bgok_fall_v=1.3103, vref_top=0.81312, t_1mv=0.0028644, vmin_1mv_v=1.8942, t_1pct=0.0044934, vmin_1pct_v=1.2426, t_145_up=0.0012251, nrst_rise_max=5.2049e-07, t_145=0.0039749, nrst_low_max=2.9796e-06, nrst_rise_max_pct=5.2049e-05, nrst_low_max_pct=0.00029796 |
-| bg_supply | ss_cold | t_bgok_rise=0.0014031, bgok_rise_v=1.5212, t_bgok_fall=0.0039615, bgok_fall_v=1.4554, vref_top=0.81029, t_1mv=0.0026731, vmin_1mv_v=1.9707, t_1pct=0.0042965, vmin_1pct_v=1.3214, t_145_up=0.0012251, nrst_rise_max=2.7404e-07, t_145=0.0039749, nrst_low_max=0.0012052, nrst_rise_max_pct=2.7404e-05, nrst_low_max_pct=0.12052 |
-| bg_supply | ff_hot | t_bgok_rise=0.00071929, bgok_rise_v=1.2477, t_bgok_fall=0.0045979, bgok_fall_v=1.2008, vref_top=0.81139, t_1mv=0.0028924, vmin_1mv_v=1.883, t_1pct=0.0046581, vmin_1pct_v=1.1767, t_145_up=0.0012251, nrst_rise_max=5.9633e-05, t_145=0.0039749, nrst_low_max=0.0015801, nrst_rise_max_pct=0.0059633, nrst_low_max_pct=0.15801 |
-| review_start | ss_cold | offset_vref_min_mv=776.5, offset_vref_max_mv=844.5 |
-| review_start | ff_hot | offset_vref_min_mv=779.1, offset_vref_max_mv=843.9 |
+| bg_supply | tt | t_bgok_rise=0.0010198, bgok_rise_v=1.3679, t_bgok_fall=0.0043237, bgok_fall_v=1.3105, vref_top=0.8131, t_1mv=0.0028187, vmin_1mv_v=1.9125, t_1pct=0.0044882, vmin_1pct_v=1.2447, t_145_up=0.0012251, nrst_rise_max=5.205e-07, t_145=0.0039749, nrst_low_max=1.1467e-06, nrst_rise_max_pct=5.205e-05, nrst_low_max_pct=0.00011467 |
+| bg_supply | ss_cold | t_bgok_rise=0.0014038, bgok_rise_v=1.5215, t_bgok_fall=0.0039614, bgok_fall_v=1.4554, vref_top=0.81027, t_1mv=0.0026728, vmin_1mv_v=1.9708, t_1pct=0.0042929, vmin_1pct_v=1.3228, t_145_up=0.0012251, nrst_rise_max=2.7404e-07, t_145=0.0039749, nrst_low_max=0.001205, nrst_rise_max_pct=2.7404e-05, nrst_low_max_pct=0.1205 |
+| bg_supply | ff_hot | t_bgok_rise=0.00071951, bgok_rise_v=1.2477, t_bgok_fall=0.0045973, bgok_fall_v=1.201, vref_top=0.81137, t_1mv=0.002845, vmin_1mv_v=1.9019, t_1pct=0.0046499, vmin_1pct_v=1.18, t_145_up=0.0012251, nrst_rise_max=5.9653e-05, t_145=0.0039749, nrst_low_max=0.0015799, nrst_rise_max_pct=0.0059653, nrst_low_max_pct=0.15799 |
+| review_start | ss_cold | offset_vref_min_mv=776.6, offset_vref_max_mv=844.5 |
+| review_start | ff_hot | offset_vref_min_mv=778.9, offset_vref_max_mv=843.7 |
 | review_release | tt | release_share_pct=67.4 |
 | review_release | ss_cold | release_share_pct=81.3 |
 | review_release | ff_hot | release_share_pct=55.4 |
-| review_hysteresis | tt | vfall_hyst0_mv=1550, vfall_hyst1_mv=1549.9, vfall_hyst3_mv=1549.9, hyst_shift_mv=0.07 |
+| review_hysteresis | tt | vfall_hyst0_mv=1550, vfall_hyst1_mv=1550, vfall_hyst3_mv=1549.7, hyst_shift_mv=0.25 |
 | block_comp | tt | supply=1.8, t_rise=2.0937e-05, t_fall=4.0994e-05, decide_rise_us=0.93725, decide_fall_us=0.99406, ok_rise=2.0967e-05, ok_fall=4.1044e-05, ok_rise_us=0.96704, ok_fall_us=1.0435, idle_low=5.3064e-07, idle_high=3.8615e-07, idd_low_ua=0.53064, idd_high_ua=0.38615, inp_up=0.60193, inn_up=0.60065, inp_down=0.59831, inn_down=0.59972, hyst_mv=2.6826, offset_mv=-0.0636, out_high=0.68241..1.5999, out_low=-5.0326e-06..0.34072, vdd_min_5mv=1.14 |
 | block_divider | tt | idle=6.0077e-07, idd_ua=0.60077, tap_before=0.6949, tap_after=0.69104, tap_cross=2.0248e-05, tap_tau_us=0.24794, low_before=0.56362, low_after=0.55976, low_cross=6.0288e-05, tap_tau_145_us=0.28781, max_step_mv=5.2895, min_step_mv=3.96, monotonic=1, step_code16_mv=4.5973, vfall_code0_mv=1485.8, vfall_code16_mv=1554.2, vfall_code31_mv=1628.6, hyst0_mv=1.4233e-10, hyst1_mv=19.763, hyst2_mv=39.634, hyst3_mv=59.392 |
 | block_comp | ss_cold | supply=1.62, t_rise=2.0895e-05, t_fall=4.0976e-05, decide_rise_us=0.89496, decide_fall_us=0.97606, ok_rise=2.0917e-05, ok_fall=4.1026e-05, ok_rise_us=0.91706, ok_fall_us=1.0255, idle_low=5.2843e-07, idle_high=3.7554e-07, idd_low_ua=0.52843, idd_high_ua=0.37554, inp_up=0.60114, inn_up=0.60033, inp_down=0.59899, inn_down=0.59982, hyst_mv=1.6425, offset_mv=-0.01415, out_high=0.61145..1.5999, out_low=-6.4312e-06..0.59161, vdd_min_5mv=1.22 |
 | block_divider | ss_cold | idle=4.9662e-07, idd_ua=0.49662, tap_before=0.62544, tap_after=0.62158, tap_cross=2.0345e-05, tap_tau_us=0.34457, low_before=0.56365, low_after=0.55979, low_cross=6.0365e-05, tap_tau_145_us=0.36511, max_step_mv=5.3042, min_step_mv=3.9693, monotonic=1, step_code16_mv=4.609, vfall_code0_mv=1485.6, vfall_code16_mv=1554.1, vfall_code31_mv=1628.6, hyst0_mv=6.3771e-10, hyst1_mv=19.761, hyst2_mv=39.635, hyst3_mv=59.388 |
-| block_comp | ff_hot | supply=1.98, t_rise=2.0961e-05, t_fall=4.1002e-05, decide_rise_us=0.96061, decide_fall_us=1.0022, ok_rise=2.0993e-05, ok_fall=4.1047e-05, ok_rise_us=0.99314, ok_fall_us=1.047, idle_low=5.4017e-07, idle_high=3.9255e-07, idd_low_ua=0.54017, idd_high_ua=0.39255, inp_up=0.60277, inn_up=0.60099, inp_down=0.5976, inn_down=0.59962, hyst_mv=3.7994, offset_mv=-0.1193, out_high=1.0683..1.5999, out_low=-1.4276e-05..0.025273, vdd_min_5mv=1.1 |
-| block_divider | ff_hot | idle=7.3826e-07, idd_ua=0.73826, tap_before=0.76438, tap_after=0.76052, tap_cross=2.0179e-05, tap_tau_us=0.17939, low_before=0.56361, low_after=0.55975, low_cross=6.0217e-05, tap_tau_145_us=0.21657, max_step_mv=5.2746, min_step_mv=3.9497, monotonic=1, step_code16_mv=4.5848, vfall_code0_mv=1485.8, vfall_code16_mv=1554.2, vfall_code31_mv=1628.5, hyst0_mv=-1.156e-09, hyst1_mv=19.674, hyst2_mv=39.334, hyst3_mv=59.056 |
