@@ -19,3 +19,5 @@ Do not edit by hand.
 | block_divider | tt | idle=6.0077e-07, idd_ua=0.60077, tap_before=0.6949, tap_after=0.69104, tap_cross=2.0248e-05, tap_tau_us=0.24794, low_before=0.56362, low_after=0.55976, low_cross=6.0288e-05, tap_tau_145_us=0.28781, max_step_mv=5.2895, min_step_mv=3.96, monotonic=1, step_code16_mv=4.5973, vfall_code0_mv=1485.8, vfall_code16_mv=1554.2, vfall_code31_mv=1628.6, hyst0_mv=1.4233e-10, hyst1_mv=19.763, hyst2_mv=39.634, hyst3_mv=59.392 |
 | block_comp | ss_cold | supply=1.62, t_rise=2.0895e-05, t_fall=4.0976e-05, decide_rise_us=0.89496, decide_fall_us=0.97606, ok_rise=2.0917e-05, ok_fall=4.1026e-05, ok_rise_us=0.91706, ok_fall_us=1.0255, idle_low=5.2843e-07, idle_high=3.7554e-07, idd_low_ua=0.52843, idd_high_ua=0.37554, inp_up=0.60114, inn_up=0.60033, inp_down=0.59899, inn_down=0.59982, hyst_mv=1.6425, offset_mv=-0.01415, out_high=0.61145..1.5999, out_low=-6.4312e-06..0.59161, vdd_min_5mv=1.22 |
 | block_divider | ss_cold | idle=4.9662e-07, idd_ua=0.49662, tap_before=0.62544, tap_after=0.62158, tap_cross=2.0345e-05, tap_tau_us=0.34457, low_before=0.56365, low_after=0.55979, low_cross=6.0365e-05, tap_tau_145_us=0.36511, max_step_mv=5.3042, min_step_mv=3.9693, monotonic=1, step_code16_mv=4.609, vfall_code0_mv=1485.6, vfall_code16_mv=1554.1, vfall_code31_mv=1628.6, hyst0_mv=6.3771e-10, hyst1_mv=19.761, hyst2_mv=39.635, hyst3_mv=59.388 |
+| block_comp | ff_hot | supply=1.98, t_rise=2.0961e-05, t_fall=4.1002e-05, decide_rise_us=0.96061, decide_fall_us=1.0022, ok_rise=2.0993e-05, ok_fall=4.1047e-05, ok_rise_us=0.99314, ok_fall_us=1.047, idle_low=5.4017e-07, idle_high=3.9255e-07, idd_low_ua=0.54017, idd_high_ua=0.39255, inp_up=0.60277, inn_up=0.60099, inp_down=0.5976, inn_down=0.59962, hyst_mv=3.7994, offset_mv=-0.1193, out_high=1.0683..1.5999, out_low=-1.4276e-05..0.025273, vdd_min_5mv=1.1 |
+| block_divider | ff_hot | idle=7.3826e-07, idd_ua=0.73826, tap_before=0.76438, tap_after=0.76052, tap_cross=2.0179e-05, tap_tau_us=0.17939, low_before=0.56361, low_after=0.55975, low_cross=6.0217e-05, tap_tau_145_us=0.21657, max_step_mv=5.2746, min_step_mv=3.9497, monotonic=1, step_code16_mv=4.5848, vfall_code0_mv=1485.8, vfall_code16_mv=1554.2, vfall_code31_mv=1628.5, hyst0_mv=-1.156e-09, hyst1_mv=19.674, hyst2_mv=39.334, hyst3_mv=59.056 |
