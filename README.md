@@ -107,20 +107,20 @@ steps through gmin at nearly every point and takes minutes a sample.
 
 | Bench | Figures | Time at tt (s) |
 |---|---|---|
-| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 2.5 |
-| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 3.8 to 4.2 a temperature |
-| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | 1.5 a sample, 46 for 30 |
-| steps | falling threshold of every code, largest step, monotonic | 11.9 |
-| por | NRST share of VDD on 100 us and 1 us ramps, and with TRIMOK low | 9.6 |
-| step | brown-out response | about 5 |
-| iq | supply current | 0.9 |
-| ripple | lowest NRST share of VDD under ripple | 6.6 |
-| bg_loop | bandgap phase margin | 0.9 |
-| bg_start | Vref after fast and slow ramps | 1.8 |
+| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 2.4 |
+| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 2.9 to 4.2 a temperature |
+| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 1.4 a sample, 43 for 30 |
+| steps | falling threshold of every code, largest step, monotonic | 14.6 |
+| por | NRST share of VDD on 100 us and 1 us ramps, and with TRIMOK low | 9.4 |
+| step | brown-out response (run at ss_cold only) | 5.2 at ss_cold |
+| iq | supply current | 1.3 |
+| ripple | lowest NRST share of VDD under ripple | 7.3 |
+| bg_loop | bandgap phase margin | 0.7 |
+| bg_start | Vref after fast and slow ramps | 2.1 |
 
-The times are wall seconds of one ngspice thread each, from the run of the results table.
-That whole run took 27 s of wall time and 160 s of CPU time on 8 cores. `.ci/run` on a clean
-clone with an empty HOME, set-up and pytest included, took 29 s of wall time on 2026-12-25 and
+The times are wall seconds of one ngspice thread each, printed by `.ci/run` on a clean clone
+with an empty HOME on 2026-12-25. All runs of that sign-off took 155 s of CPU time together,
+and the whole CI run, set-up and pytest included, took 33 s of wall time on 8 cores and
 printed SIGNOFF OPEN.
 
 ## Documents
