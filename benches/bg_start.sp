@@ -6,9 +6,17 @@ Rfast SF VF 10
 Vslow SS 0 PWL(0 0 100u {vdd})
 Rslow SS VS 10
 
-* two whole monitors, default codes, TRIMOK high
-Xfast VF 0 VF 0 0 0 0 VF 0 VF NF BF nectar_top
-Xslow VS 0 VS 0 0 0 0 VS 0 VS NS BS nectar_top
+* two whole monitors, default codes, TRIMOK high, pins through 1 k
+Rf4 F4 VF 1k
+Rfh FH VF 1k
+Rfok FOK VF 1k
+Rfastlow FL 0 1k
+Rs4 S4 VS 1k
+Rsh SH VS 1k
+Rsok SOK VS 1k
+Rslowlow SL 0 1k
+Xfast VF 0 FL FL FL FL F4 FH FL FOK NF BF nectar_top
+Xslow VS 0 SL SL SL SL S4 SH SL SOK NS BS nectar_top
 Cnf NF 0 1p
 Cns NS 0 1p
 
