@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nectar.toml
 
-.PHONY: setup demo test pytest signoff pending review-runs plots clean
+.PHONY: setup demo test pytest signoff pending review-runs clean
 
 # install the Python packages the project imports
 setup:
@@ -32,10 +32,6 @@ pending:
 # design-review runs at the corners, recorded in doc/review-runs.md
 review-runs:
 	bash scripts/review_runs.sh > doc/review-runs.md
-
-# datasheet curves from the demo run
-plots: demo
-	cp build/demo/nectar_demo.png doc/nectar_demo.png
 
 clean:
 	rm -rf build

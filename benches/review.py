@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trimmed import BenchError, dispatch, falling_threshold_mv, folder, monitor, simulate  # noqa: E402
+from trimmed import (UNTRIMMED_END, UNTRIMMED_RAMP, BenchError, dispatch, falling_threshold_mv,  # noqa: E402
+                     folder, monitor, simulate)
 
 # Three sigma of the OTA input error (0.57 mV at the taps, spread bench) and of one
 # mirror leg (0.3%, 400 um2 in moderate inversion), rounded up
@@ -84,8 +85,8 @@ def hysteresis_codes():
     thresholds = {}
     for hyst in (0, 1, 3):
         ramp = folder() / f"hyst{hyst}.txt"
-        circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)\n" + monitor("RAIL", 16, hyst=hyst)
-        simulate(f"hyst{hyst}", circuit, f"save v(vdd) v(nrst)\ntran 2u 2.95m\nwrdata {ramp} v(vdd) v(nrst)")
+        circuit = f"Vrail RAIL 0 {UNTRIMMED_RAMP}\n" + monitor("RAIL", 16, hyst=hyst)
+        simulate(f"hyst{hyst}", circuit, f"save v(vdd) v(nrst)\ntran 2u {UNTRIMMED_END}\nwrdata {ramp} v(vdd) v(nrst)")
         thresholds[hyst] = falling_threshold_mv(ramp)
         print(f"vfall_hyst{hyst}_mv = {thresholds[hyst]:.2f}")
     print(f"hyst_shift_mv = {max(thresholds.values()) - min(thresholds.values()):.2f}")

@@ -9,10 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from nectar.ramp import RampError, falling_threshold_mv, read_ramp  # noqa: E402
+from nectar.ramp import RampError, falling_threshold_mv, rising_threshold_mv  # noqa: E402
 from nectar.trim import trim  # noqa: E402
 
 TOP = ROOT / "cells" / "nectar_top.spice"
+# Untrimmed ramp: up to 1.8 V, fast to 1.65 V, then down to 1.4 V at 0.1 V/ms
+UNTRIMMED_RAMP = "PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)"
+UNTRIMMED_END = "2.95m"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
@@ -68,27 +71,14 @@ set wr_vecnames
 
 
 def trim_code():
-    # Run the untrimmed ramp at 27 C: up to 1.8 V, fast to 1.65 V, then down to 1.4 V at
-    # 0.1 V/ms, as slow as the trimmed benches read their thresholds
+    # Run the untrimmed ramp at 27 C, as slow as the trimmed benches read their thresholds
     ramp = folder() / "untrimmed.txt"
-    circuit = "Vrail RAIL 0 PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)\n" + monitor("RAIL", 16)
-    simulate("untrimmed", circuit, f"option temp=27\nsave v(vdd) v(nrst)\ntran 2u 2.95m\nwrdata {ramp} v(vdd) v(nrst)")
+    circuit = f"Vrail RAIL 0 {UNTRIMMED_RAMP}\n" + monitor("RAIL", 16)
+    simulate("untrimmed", circuit,
+             f"option temp=27\nsave v(vdd) v(nrst)\ntran 2u {UNTRIMMED_END}\nwrdata {ramp} v(vdd) v(nrst)")
     code = trim(ramp, output=folder() / "code.txt", report=lambda line: print("  " + line.replace(" = ", ": ")))
     print(f"code = {code}")
     return code
-
-
-def crossing_mv(path, rising):
-    # Rail at the first crossing of NRST through VDD/2 in one direction
-    ramp = read_ramp(path)
-    above = ramp.nrst - 0.5 * ramp.vdd
-    for index in range(1, len(above)):
-        if ramp.vdd[index] < 0.9:
-            continue
-        if (above[index - 1] < 0 <= above[index]) if rising else (above[index - 1] >= 0 > above[index]):
-            share = above[index - 1] / (above[index - 1] - above[index])
-            return 1000 * (ramp.vdd[index - 1] + share * (ramp.vdd[index] - ramp.vdd[index - 1]))
-    raise BenchError(f"NRST never {'rises' if rising else 'falls'} through VDD/2 in {path}")
 
 
 def bench_trim():
@@ -111,7 +101,7 @@ def bench_trim():
     simulate("trimmed", circuit, f"save v(vdd) v(nrst)\ntran 2u {end:.6g}\nwrdata {ramp} v(vdd) v(nrst)")
 
     # Rising threshold on the way up, falling threshold after it
-    vrise = crossing_mv(ramp, rising=True)
+    vrise = rising_threshold_mv(ramp)
     vfall = falling_threshold_mv(ramp)
     print(f"vrise_mv = {vrise:.2f}")
     print(f"vfall_mv = {vfall:.2f}")

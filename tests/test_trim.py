@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from nectar.divider import Divider
-from nectar.ramp import RampError, falling_threshold_mv, read_ramp
+from nectar.ramp import RampError, falling_threshold_mv, read_ramp, rising_threshold_mv
 from nectar.ramp import main as ramp_main
 from nectar.trim import TrimRangeError, choose_code, nearest_code, trim
 from nectar.trim import main as trim_main
@@ -141,6 +141,20 @@ def test_rise_then_fall_ramp(tmp_path):
     nrst_rise = np.where(vdd_rise > 1.55, vdd_rise, 0.0)
     ramp = write_csv(tmp_path / "ramp.txt", np.r_[vdd_rise, vdd_fall], np.r_[nrst_rise, nrst_fall])
     assert falling_threshold_mv(ramp) == pytest.approx(1520.0, abs=0.01)
+
+    # The rising edge lies between the samples at 1.5500 and 1.5501 V, where NRST - VDD/2
+    # goes from -0.7750 to +0.77505, so the crossing is at 1.55005 V
+    assert rising_threshold_mv(ramp) == pytest.approx(1550.05, abs=0.01)
+
+
+def test_rising_crossing_on_a_fall_fails(tmp_path):
+    # NRST high at the start, low, then high again only while the rail still falls
+    print("rising crossing on a falling rail")
+    vdd, nrst = synthetic_ramp(1.520)
+    nrst = np.where((vdd < 1.30) & (vdd > 1.25), vdd, nrst)
+    ramp = write_csv(tmp_path / "ramp.csv", vdd, nrst)
+    with pytest.raises(RampError, match="does not rise"):
+        rising_threshold_mv(ramp)
 
 
 def test_ngspice_names_and_unpowered_tail(tmp_path):

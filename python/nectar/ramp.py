@@ -115,32 +115,44 @@ def check_ramp(vdd, nrst, source="<samples>"):
 
 
 def falling_threshold(ramp):
+    return crossing(ramp, rising=False)
+
+
+def rising_threshold(ramp):
+    return crossing(ramp, rising=True)
+
+
+def crossing(ramp, rising):
     vdd, nrst, source = ramp.vdd, ramp.nrst, ramp.source
+    edge, before_state = ("rising", "low (below VDD/2)") if rising else ("falling", "high (above VDD/2)")
 
     # Keep only pairs of neighbouring samples where the circuit is powered
     powered = vdd >= POWERED_V
     pair = powered[:-1] & powered[1:]
     margin = nrst - vdd / 2
-    high = powered & (margin > 0)
-    if not np.any(high):
-        raise RampError(f"{source}: NRST is never high (above VDD/2) with VDD >= {POWERED_V} V")
-
-    # Find the first change of sign from + to - after NRST was high
-    falls = np.flatnonzero(pair & (margin[:-1] > 0) & (margin[1:] <= 0))
-    if len(falls) == 0:
+    if rising:
+        margin = -margin
+    if not np.any(powered & (margin > 0)):
         raise RampError(
-            f"{source}: no falling crossing of NRST through VDD/2 with VDD >= {POWERED_V} V")
-    i = int(falls[0])
+            f"{source}: NRST is never {before_state} with VDD >= {POWERED_V} V")
 
-    # Check that the rail falls around the crossing, between the nearest samples on either
-    # side that differ from it by more than DIRECTION_V. A simulator takes tiny steps at the
-    # edge, where the supply current can lift the rail by microvolts.
+    # Find the first change of sign from + to - of the margin, NRST leaving its first state
+    changes = np.flatnonzero(pair & (margin[:-1] > 0) & (margin[1:] <= 0))
+    if len(changes) == 0:
+        raise RampError(
+            f"{source}: no {edge} crossing of NRST through VDD/2 with VDD >= {POWERED_V} V")
+    i = int(changes[0])
+
+    # Check that the rail moves the right way around the crossing, between the nearest samples
+    # on either side that differ from it by more than DIRECTION_V. A simulator takes tiny steps
+    # at the edge, where the supply current can lift the rail by microvolts.
     before = np.flatnonzero(np.abs(vdd[:i + 1] - vdd[i]) > DIRECTION_V)
     after = np.flatnonzero(np.abs(vdd[i + 1:] - vdd[i]) > DIRECTION_V)
-    if len(before) == 0 or len(after) == 0 or not vdd[i + 1 + after[0]] < vdd[before[-1]]:
+    step = vdd[i + 1 + after[0]] - vdd[before[-1]] if len(before) and len(after) else 0.0
+    if not (step > 0 if rising else step < 0):
         raise RampError(
-            f"{source}: NRST falls at VDD = {vdd[i]:.4f} V on a part of the ramp where VDD "
-            "does not fall")
+            f"{source}: NRST {'rises' if rising else 'falls'} at VDD = {vdd[i]:.4f} V on a part of "
+            f"the ramp where VDD does not {'rise' if rising else 'fall'}")
 
     # Interpolate linearly between the two samples
     fraction = margin[i] / (margin[i] - margin[i + 1])
@@ -149,6 +161,10 @@ def falling_threshold(ramp):
 
 def falling_threshold_mv(path):
     return 1000.0 * falling_threshold(read_ramp(path))
+
+
+def rising_threshold_mv(path):
+    return 1000.0 * rising_threshold(read_ramp(path))
 
 
 def main(argv=None):
