@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trimmed import (UNTRIMMED_END, UNTRIMMED_RAMP, BenchError, dispatch, falling_threshold_mv,  # noqa: E402
+from trimmed import (RECORD, UNTRIMMED_END, UNTRIMMED_RAMP, BenchError, dispatch, falling_threshold_mv,  # noqa: E402
                      folder, monitor, simulate)
 
 # Three sigma of the OTA input error (0.57 mV at the taps, spread bench) and of one
@@ -86,7 +86,7 @@ def hysteresis_codes():
     for hyst in (0, 1, 3):
         ramp = folder() / f"hyst{hyst}.txt"
         circuit = f"Vrail RAIL 0 {UNTRIMMED_RAMP}\n" + monitor("RAIL", 16, hyst=hyst)
-        simulate(f"hyst{hyst}", circuit, f"save v(vdd) v(nrst)\ntran 2u {UNTRIMMED_END}\nwrdata {ramp} v(vdd) v(nrst)")
+        simulate(f"hyst{hyst}", circuit, RECORD.format(end=UNTRIMMED_END, path=ramp))
         thresholds[hyst] = falling_threshold_mv(ramp)
         print(f"vfall_hyst{hyst}_mv = {thresholds[hyst]:.2f}")
     print(f"hyst_shift_mv = {max(thresholds.values()) - min(thresholds.values()):.2f}")

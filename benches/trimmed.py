@@ -16,6 +16,9 @@ TOP = ROOT / "cells" / "nectar_top.spice"
 # Untrimmed ramp: up to 1.8 V, fast to 1.65 V, then down to 1.4 V at 0.1 V/ms
 UNTRIMMED_RAMP = "PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)"
 UNTRIMMED_END = "2.95m"
+# Record the source side of the 10 ohm rail resistor as VDD: the NRST edge draws a current
+# spike that dips the pin side by up to 4 mV just where the crossing is read
+RECORD = "save v(rail) v(nrst)\ntran 2u {end}\nlet vdd = v(rail)\nwrdata {path} vdd v(nrst)"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
@@ -75,7 +78,7 @@ def trim_code():
     ramp = folder() / "untrimmed.txt"
     circuit = f"Vrail RAIL 0 {UNTRIMMED_RAMP}\n" + monitor("RAIL", 16)
     simulate("untrimmed", circuit,
-             f"option temp=27\nsave v(vdd) v(nrst)\ntran 2u {UNTRIMMED_END}\nwrdata {ramp} v(vdd) v(nrst)")
+             "option temp=27\n" + RECORD.format(end=UNTRIMMED_END, path=ramp))
     code = trim(ramp, output=folder() / "code.txt", report=lambda line: print("  " + line.replace(" = ", ": ")))
     print(f"code = {code}")
     return code
@@ -98,7 +101,7 @@ def bench_trim():
     end = points[-1][0]
     ramp = folder() / "trimmed.txt"
     circuit = f"Vrail RAIL 0 PWL({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in points)})\n" + monitor("RAIL", code)
-    simulate("trimmed", circuit, f"save v(vdd) v(nrst)\ntran 2u {end:.6g}\nwrdata {ramp} v(vdd) v(nrst)")
+    simulate("trimmed", circuit, RECORD.format(end=f"{end:.6g}", path=ramp))
 
     # Rising threshold on the way up, falling threshold after it
     vrise = rising_threshold_mv(ramp)
