@@ -87,7 +87,7 @@ First review
      - Bottom hysteresis segments moved the falling threshold with HYST.
      - Minor
      - Hysteresis segments at the top, shorted while OK is high. The falling threshold
-       moves 0.25 mV between HYST = 0, 1 and 3 at tt.
+       moves 0.23 mV between HYST = 0, 1 and 3 at tt.
      - ``review_hysteresis`` at tt.
    * - R10
      - CPU time of the sign-off run.

@@ -47,7 +47,7 @@ in `cells/`, with the reason for each size beside the device.
 
 ## Results
 
-All figures come from `signoff run signoff/nectar.toml` of 2026-12-25 on the schematic
+All figures come from the `signoff run signoff/nectar.toml` inside `.ci/run` of 2026-12-25 on the schematic
 netlists, with junction areas and estimated wire loads; no layout is extracted yet. The
 worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 85 C, low) is given. Trimmed rows use the code that
@@ -56,9 +56,9 @@ the production trim procedure takes from one untrimmed ramp at 27 C at each proc
 | Row | Limit | Result (schematic) | Where |
 |---|---|---|---|
 | Falling threshold, default codes | 1450 to 1650 mV | 1540.0 to 1546.1 mV | every corner |
-| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1537.0 to 1553.4 mV | worst at ff_hot, -40 C |
-| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 25.3 to 36.7 mV | worst at ss_cold, 85 C |
-| Rising threshold after trim | at most 1610 mV | 1589.3 mV | ff_hot, 85 C |
+| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1537.1 to 1553.5 mV | worst at ff_hot, -40 C |
+| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 27.3 to 36.7 mV | worst at ss_cold, 85 C |
+| Rising threshold after trim | at most 1610 mV | 1589.4 mV | ff_hot, 85 C |
 | Untrimmed threshold less 1550 mV, mean +- 3 sigma | at most 62 mV | -51.5 to 50.6 mV | tt, 30 samples |
 | Same, stretch | at most 38.75 mV | 50.6 mV (missed) | tt, 30 samples |
 | Largest trim step, monotonic | at most 6 mV | 5.56 mV, monotonic | tt |
@@ -107,20 +107,20 @@ steps through gmin at nearly every point and takes minutes a sample.
 
 | Bench | Figures | Time at tt (s) |
 |---|---|---|
-| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 2.4 |
-| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 2.9 to 4.2 a temperature |
-| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 1.4 a sample, 43 for 30 |
-| steps | falling threshold of every code, largest step, monotonic | 14.6 |
-| por | NRST share of VDD on 100 us and 1 us ramps, and with TRIMOK low | 9.4 |
-| step | brown-out response (run at ss_cold only) | 5.2 at ss_cold |
-| iq | supply current | 1.3 |
-| ripple | lowest NRST share of VDD under ripple | 7.3 |
-| bg_loop | bandgap phase margin | 0.7 |
-| bg_start | Vref after fast and slow ramps | 2.1 |
+| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 2.7 |
+| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 2.9 to 3.6 a temperature |
+| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 1.4 a sample, 42 for 30 |
+| steps | falling threshold of every code, largest step, monotonic | 11.1 |
+| por | NRST share of VDD on 100 us and 1 us ramps, and with TRIMOK low | 7.6 |
+| step | brown-out response (run at ss_cold only) | 3.9 at ss_cold |
+| iq | supply current | 0.7 |
+| ripple | lowest NRST share of VDD under ripple | 6.3 |
+| bg_loop | bandgap phase margin | 0.6 |
+| bg_start | Vref after fast and slow ramps | 2.0 |
 
 The times are wall seconds of one ngspice thread each, printed by `.ci/run` on a clean clone
-with an empty HOME on 2026-12-25. All runs of that sign-off took 155 s of CPU time together,
-and the whole CI run, set-up and pytest included, took 33 s of wall time on 8 cores and
+with an empty HOME on 2026-12-25. All runs of that sign-off took 142 s of CPU time together,
+and the whole CI run, set-up and pytest included, took 29 s of wall time on 8 cores and
 printed SIGNOFF OPEN.
 
 ## Documents

@@ -90,6 +90,14 @@ microvolts, and the direction check compared samples only two steps away.
 Fix: the check compares the nearest samples that differ from the crossing by more than 1 mV,
 with a test of dense samples and an upward blip at the edge.
 
+## Rising threshold read on a dipped rail
+Seen in the trim bench at ff_hot, -40 C, once the rising crossing got the same direction check as
+the falling one: the check refused the crossing.
+The NRST edge charges its 1 pF from the pin, so the rail behind the 10 ohm source resistor dips by
+up to 4 mV at the very sample where the crossing is read. The earlier reading of the rising
+threshold had taken that dipped sample.
+Fix: the trimmed and review benches record the source side of the resistor as VDD.
+
 ## DC sweep too slow for the threshold benches
 Seen in the first steps bench: a falling DC sweep of the whole circuit stepped through gmin at
 nearly every point and took two minutes a code.

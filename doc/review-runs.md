@@ -14,7 +14,7 @@ Do not edit by hand.
 | review_release | tt | release_share_pct=67.4 |
 | review_release | ss_cold | release_share_pct=81.3 |
 | review_release | ff_hot | release_share_pct=55.4 |
-| review_hysteresis | tt | vfall_hyst0_mv=1550, vfall_hyst1_mv=1550, vfall_hyst3_mv=1549.7, hyst_shift_mv=0.25 |
+| review_hysteresis | tt | vfall_hyst0_mv=1550, vfall_hyst1_mv=1550, vfall_hyst3_mv=1549.8, hyst_shift_mv=0.23 |
 | block_comp | tt | supply=1.8, t_rise=2.0937e-05, t_fall=4.0994e-05, decide_rise_us=0.93725, decide_fall_us=0.99406, ok_rise=2.0967e-05, ok_fall=4.1044e-05, ok_rise_us=0.96704, ok_fall_us=1.0435, idle_low=5.3064e-07, idle_high=3.8615e-07, idd_low_ua=0.53064, idd_high_ua=0.38615, inp_up=0.60193, inn_up=0.60065, inp_down=0.59831, inn_down=0.59972, hyst_mv=2.6826, offset_mv=-0.0636, out_high=0.68241..1.5999, out_low=-5.0326e-06..0.34072, vdd_min_5mv=1.14 |
 | block_divider | tt | idle=6.0077e-07, idd_ua=0.60077, tap_before=0.6949, tap_after=0.69104, tap_cross=2.0248e-05, tap_tau_us=0.24794, low_before=0.56362, low_after=0.55976, low_cross=6.0288e-05, tap_tau_145_us=0.28781, max_step_mv=5.2895, min_step_mv=3.96, monotonic=1, step_code16_mv=4.5973, vfall_code0_mv=1485.8, vfall_code16_mv=1554.2, vfall_code31_mv=1628.6, hyst0_mv=1.4233e-10, hyst1_mv=19.763, hyst2_mv=39.634, hyst3_mv=59.392 |
 | block_comp | ss_cold | supply=1.62, t_rise=2.0895e-05, t_fall=4.0976e-05, decide_rise_us=0.89496, decide_fall_us=0.97606, ok_rise=2.0917e-05, ok_fall=4.1026e-05, ok_rise_us=0.91706, ok_fall_us=1.0255, idle_low=5.2843e-07, idle_high=3.7554e-07, idd_low_ua=0.52843, idd_high_ua=0.37554, inp_up=0.60114, inn_up=0.60033, inp_down=0.59899, inn_down=0.59982, hyst_mv=1.6425, offset_mv=-0.01415, out_high=0.61145..1.5999, out_low=-6.4312e-06..0.59161, vdd_min_5mv=1.22 |
