@@ -21,10 +21,12 @@ Cbreak DRVDC 0 1
 * start near the regulated state
 .nodeset v(OUT)=1.0 v(DRVDC)=1.0 v(VAT)=0.53 v(PG)=0.9 v(VREF)=0.8
 
+.include cells/nectar_bandgap.spice
+
 .control
 set num_threads=1
 op
-print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.tail) v(ndg) v(xbandgap.ds)
+print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.xcore.tail) v(ndg) v(xbandgap.ds)
 ac dec 20 1 10meg
 
 * loop gain T = -v(out)/v(drv), phase taken at its unity crossing

@@ -21,16 +21,19 @@ Cnf NF 0 1p
 Cns NS 0 1p
 
 .include cells/nectar_top.spice
+.include cells/nectar_bandgap.spice
 
 .control
 set num_threads=1
 save v(xfast.vref) v(xslow.vref)
 tran 0.2u 200u
 
-* read each 100 us after its rail settles
+* read each 100 us after its rail settles, both under the row's name
 meas tran vref_fast find v(xfast.vref) at=101u
 meas tran vref_slow find v(xslow.vref) at=200u
-let vref_mv = 1000*min(vref_fast, vref_slow)
-print vref_mv
+let vref_fast_mv = 1000*vref_fast
+let vref_slow_mv = 1000*vref_slow
+echo "vref_mv = $&vref_fast_mv"
+echo "vref_mv = $&vref_slow_mv"
 .endc
 .end

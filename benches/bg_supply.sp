@@ -17,6 +17,7 @@ Xdut VDD 0 T0 T1 T2 T3 T4 H0 H1 TOK NRST BGOK nectar_top
 Cnrst NRST 0 1p
 
 .include cells/nectar_top.spice
+.include cells/nectar_bandgap.spice
 
 .control
 set num_threads=1

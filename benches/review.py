@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trimmed import (RECORD, UNTRIMMED_END, UNTRIMMED_RAMP, BenchError, dispatch, falling_threshold_mv,  # noqa: E402
-                     folder, monitor, simulate)
+from trimmed import (PARENTS, RECORD, UNTRIMMED_END, UNTRIMMED_RAMP, BenchError, dispatch,  # noqa: E402
+                     falling_threshold_mv, folder, monitor, simulate)
 
 # Three sigma of the OTA input error (0.57 mV at the taps, spread bench) and of one
 # mirror leg (0.3%, 400 um2 in moderate inversion), rounded up
@@ -17,18 +17,22 @@ MIRROR_SHARE = 0.01
 
 
 def netlist_with(offset_v, mirror_share):
-    # Copy the sign-off's netlist with an offset source on the OTA's VB input and one
-    # mirror leg widened; the copy lives in the run folder only
+    # Copy the sign-off's netlist with an offset source on the OTA's VB input, and the
+    # bandgap parent with one mirror leg widened; the copies live in the run folder only
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parent = PARENTS[1].read_text()
     pair = re.compile(r"^XMN7 X VBT TAIL VSS (.*)$", re.M)
     leg = re.compile(r"^(XMP2 VB PG VDD VDD sky130_fd_pr__pfet_01v8 w=)([0-9.]+)", re.M)
-    if not pair.search(text) or not leg.search(text):
-        raise BenchError("the bandgap netlist no longer has the OTA input or mirror leg this run edits")
+    if not pair.search(text) or not leg.search(parent):
+        raise BenchError("the bandgap netlists no longer have the OTA input or mirror leg this run edits")
     text = pair.sub(lambda match: f"XMN7 X VBTO TAIL VSS {match[1]}\nVofs VBTO VBT DC {offset_v:g}", text)
-    text = leg.sub(lambda match: f"{match[1]}{float(match[2]) * (1 + mirror_share):g}", text)
-    copy = folder() / f"cells_{offset_v:+g}_{mirror_share:+g}.spice"
+    parent = leg.sub(lambda match: f"{match[1]}{float(match[2]) * (1 + mirror_share):g}", parent)
+    tag = f"{offset_v:+g}_{mirror_share:+g}"
+    copy = folder() / f"cells_{tag}.spice"
     copy.write_text(text)
-    return copy
+    parent_copy = folder() / f"bandgap_{tag}.spice"
+    parent_copy.write_text(parent)
+    return copy, [PARENTS[0], parent_copy]
 
 
 def start_offsets():
@@ -37,7 +41,7 @@ def start_offsets():
     lowest, highest = [], []
     for offset in (-OTA_OFFSET_V, OTA_OFFSET_V):
         for share in (-MIRROR_SHARE, MIRROR_SHARE):
-            netlist = netlist_with(offset, share)
+            netlist, parents = netlist_with(offset, share)
             circuit = "\n".join([f"Vfast SF 0 PWL(0 0 1u {vdd})", monitor("SF", 16, suffix="f"),
                                  f"Vslow SS 0 PWL(0 0 100u {vdd})", monitor("SS", 16, suffix="s")])
             control = """save v(xdutf.vref) v(xduts.vref)
@@ -45,7 +49,7 @@ tran 0.2u 200u
 meas tran vref_fast find v(xdutf.vref) at=101u
 meas tran vref_slow find v(xduts.vref) at=200u"""
             name = f"start_{offset * 1e3:+.0f}mv_{share * 100:+.0f}pct"
-            figures = simulate(name, circuit, control, netlist)
+            figures = simulate(name, circuit, control, netlist, parents)
             for key in ("vref_fast", "vref_slow"):
                 print(f"  {name} {key}: {1000 * figures[key]:.1f} mV")
             lowest.append(min(figures["vref_fast"], figures["vref_slow"]))
@@ -64,9 +68,9 @@ Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK nectar_bandgap
 Xstart VDD 0 PG OUT NDG VAT BGOK STB WB HOK nectar_bg_start
 Cload VCMP 0 50f
 Vdrive DRV 0 PWL(0 0.3 2m {vdd})"""
-    control = """save v(vref) v(vat) v(xbandgap.vbt) v(xstart.run)
+    control = """save v(vref) v(vat) v(xbandgap.xcore.vbt) v(xstart.run)
 tran 2u 2m
-let balance = v(vat) - v(xbandgap.vbt)
+let balance = v(vat) - v(xbandgap.xcore.vbt)
 meas tran t_balance when balance=0 rise=1
 meas tran vref_balance find v(vref) at=t_balance
 meas tran t_release when v(xstart.run)=0.9 fall=last

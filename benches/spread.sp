@@ -19,10 +19,11 @@ Xdut VDD 0 T0 T1 T2 T3 T4 H0 H1 TOK NRST BGOK nectar_top
 Cnrst NRST 0 1p
 
 .include cells/nectar_top.spice
+.include cells/nectar_bandgap.spice
 
 .control
 set num_threads=1
-save v(vdd) v(nrst) v(xdut.vref) v(xdut.vat) v(xdut.xbandgap.vbt)
+save v(vdd) v(nrst) v(xdut.vref) v(xdut.vat) v(xdut.xbandgap.xcore.vbt)
 tran 2u 2.95m
 
 * falling threshold, printed as its distance from the 1550 mV target
@@ -36,7 +37,7 @@ let vfall_mv = threshold_mv - 1550
 
 * reference and OTA input error at 1.8 V
 meas tran vref_v find v(xdut.vref) at=400u
-meas tran error_v find v(xdut.xbandgap.vbt) at=400u
+meas tran error_v find v(xdut.xbandgap.xcore.vbt) at=400u
 meas tran vat_v find v(xdut.vat) at=400u
 let vref_mv = 1000*vref_v
 let ota_error_mv = 1000*(error_v - vat_v)

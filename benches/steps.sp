@@ -26,6 +26,7 @@ Xdut VDD 0 P0 P1 P2 P3 P4 H0 H1 TOK NRST BGOK nectar_top
 Cnrst NRST 0 1p
 
 .include cells/nectar_top.spice
+.include cells/nectar_bandgap.spice
 
 .control
 set num_threads=1

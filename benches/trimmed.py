@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from nectar.ramp import RampError, falling_threshold_mv, rising_threshold_mv  # noqa: E402
 from nectar.trim import trim  # noqa: E402
 
-TOP = ROOT / "cells" / "nectar_top.spice"
+# Levels above the listed leaf cells, which the sign-off netlist does not hold
+PARENTS = [ROOT / "cells" / "nectar_top.spice", ROOT / "cells" / "nectar_bandgap.spice"]
 # Untrimmed ramp: up to 1.8 V, fast to 1.65 V, then down to 1.4 V at 0.1 V/ms
 UNTRIMMED_RAMP = "PWL(0 0 200u 1.8 400u 1.8 450u 1.65 2.95m 1.4)"
 UNTRIMMED_END = "2.95m"
@@ -46,13 +47,14 @@ def monitor(rail, code, hyst=1, trimok="rail", suffix=""):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, circuit, control, netlist=None):
+def simulate(name, circuit, control, netlist=None, parents=None):
     # Write the deck beside the sign-off's header and netlist, run it, return its figures
     deck = folder() / f"{name}.sp"
+    includes = "\n".join(f'.include "{path}"' for path in parents or PARENTS)
     deck.write_text(f"""nectar-sentry {name}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{netlist or os.environ['SIGNOFF_NETLIST']}"
-.include "{TOP}"
+{includes}
 {circuit}
 .control
 set num_threads=1

@@ -8,13 +8,14 @@
 XRW VDD WB VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XMNW WB WB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica leg, a copy of the branch current into R3 / 1.25
+* replica leg, a quarter of the branch current into 4 R3 / 1.25
 * Both are sensed at three-quarter taps, like the OTA. VREP exceeds VA only when the
 * branch carries more than 1.25 V_BE/R3. With the pnps off the ratio is exactly 1.0,
-* and in regulation it is 1.5 to 2.2.
-XMP1 VREP PG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRREPT VREP VREPT VSS sky130_fd_pr__res_high_po w=0.69 l=1018
-XRREPB VREPT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3053
+* and in regulation it is 1.5 to 2.2. The quarter copy saves 0.37 uA; the narrow
+* resistor keeps it short.
+XMP1 VREP PG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRREPT VREP VREPT VSS sky130_fd_pr__res_high_po w=0.35 l=1697
+XRREPB VREPT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5092
 
 * ratio comparator, 5T with LVT pair, 100 nA tail
 XMN2 TAIL WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0

@@ -3,10 +3,10 @@
 .subckt nectar_divider VDD VSS OK HYST0 HYST1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAP
 
 * hysteresis segments, top of the ladder
-* 76.6k and 38.3k give about 40 and 20 mV at a 1.55 V trip
-XRH1A VDD H1M VSS sky130_fd_pr__res_high_po w=0.69 l=80.2
-XRH1B H1M NH1 VSS sky130_fd_pr__res_high_po w=0.69 l=80.2
-XRH0 NH1 NH0 VSS sky130_fd_pr__res_high_po w=0.69 l=80.2
+* 115k and 57.4k give about 40 and 20 mV at a 1.55 V trip
+XRH1A VDD H1M VSS sky130_fd_pr__res_high_po w=0.69 l=120.3
+XRH1B H1M NH1 VSS sky130_fd_pr__res_high_po w=0.69 l=120.3
+XRH0 NH1 NH0 VSS sky130_fd_pr__res_high_po w=0.69 l=120.3
 
 * hysteresis shorts
 * R_on adds to the upper arm, so W=20 keeps it below 0.3k on a 1.45 V rail at every corner
@@ -28,65 +28,66 @@ XMPB0 GH0 HB0 GP0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 XMNA0 GH0 OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNB0 GH0 HB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* upper arm, 12 units of 153k
+* upper arm, 12 units of 230k
+* 4.5 MOhm in all keeps the ladder at 0.4 uA; the tap settles in 0.5 us at ss -40 C
 * Upper and lower arms use the same unit so the heads cancel in the ratio over temperature.
-XRT1 NH0 T1 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRT12 T11 VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
+XRT1 NH0 T1 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRT12 T11 VTAP VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
 
 * fixed lower arm, 7 units
-XRB1 VTAP B1 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB2 B1 B2 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB3 B2 B3 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB4 B3 B4 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
-XRB7 B6 S4 VSS sky130_fd_pr__res_high_po w=0.69 l=324.3
+XRB1 VTAP B1 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB2 B1 B2 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB3 B2 B3 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB4 B3 B4 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
+XRB7 B6 S4 VSS sky130_fd_pr__res_high_po w=0.69 l=486.45
 
-* trim segments, binary, 5.59k unit
-XRU4_1 S4 U4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_2 U4_1 U4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_3 U4_2 U4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_4 U4_3 U4_4 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_5 U4_4 U4_5 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_6 U4_5 U4_6 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_7 U4_6 U4_7 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_8 U4_7 U4_8 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_9 U4_8 U4_9 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_10 U4_9 U4_10 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_11 U4_10 U4_11 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_12 U4_11 U4_12 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_13 U4_12 U4_13 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_14 U4_13 U4_14 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_15 U4_14 U4_15 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU4_16 U4_15 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_1 S3 U3_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_2 U3_1 U3_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_3 U3_2 U3_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_4 U3_3 U3_4 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_5 U3_4 U3_5 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_6 U3_5 U3_6 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_7 U3_6 U3_7 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU3_8 U3_7 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU2_1 S2 U2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU2_2 U2_1 U2_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU2_3 U2_2 U2_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU2_4 U2_3 S1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU1_1 S1 U1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU1_2 U1_1 S0 VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
-XRU0_1 S0 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10.75
+* trim segments, binary, 8.4k unit
+XRU4_1 S4 U4_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_2 U4_1 U4_2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_3 U4_2 U4_3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_4 U4_3 U4_4 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_5 U4_4 U4_5 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_6 U4_5 U4_6 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_7 U4_6 U4_7 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_8 U4_7 U4_8 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_9 U4_8 U4_9 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_10 U4_9 U4_10 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_11 U4_10 U4_11 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_12 U4_11 U4_12 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_13 U4_12 U4_13 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_14 U4_13 U4_14 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_15 U4_14 U4_15 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU4_16 U4_15 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_1 S3 U3_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_2 U3_1 U3_2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_3 U3_2 U3_3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_4 U3_3 U3_4 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_5 U3_4 U3_5 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_6 U3_5 U3_6 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_7 U3_6 U3_7 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU3_8 U3_7 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU2_1 S2 U2_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU2_2 U2_1 U2_2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU2_3 U2_2 U2_3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU2_4 U2_3 S1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU1_1 S1 U1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU1_2 U1_1 S0 VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
+XRU0_1 S0 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=16.125
 
 * trim shorts, driven straight from the code
-* W=20 keeps R_on near 50 ohm on a 1.45 V rail, a hundredth of the unit, so the 01111 to 10000 step stays positive
+* W=20 keeps R_on near 50 ohm on a 1.45 V rail, well under a hundredth of the unit, so the 01111 to 10000 step stays positive
 XMNS4 S4 TRIM4 S3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNS3 S3 TRIM3 S2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNS2 S2 TRIM2 S1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -14,11 +14,11 @@ class Divider:
     # (0.403835 and 0.368417 at an operating point with the hysteresis shorted).
 
     # R0: bottom ladder with every segment shorted (code 31), switch R_on included
-    bottom_base_ohm: float = 1.07246e6
+    bottom_base_ohm: float = 1.60869e6
     # u: weight of the lowest ladder segment; segment b weighs u * 2**b
-    bottom_step_ohm: float = 5.5787e3
+    bottom_step_ohm: float = 8.3681e3
     # Rtop: fixed top resistor, hysteresis segments shorted
-    top_ohm: float = 1.83853e6
+    top_ohm: float = 2.75780e6
 
     def __post_init__(self):
         for name in ("bottom_base_ohm", "bottom_step_ohm", "top_ohm"):
