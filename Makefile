@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nectar.toml
+MISMATCH_SAMPLES ?= 50
 
-.PHONY: setup demo test pytest signoff pending review-runs clean
+.PHONY: setup demo test pytest signoff pending review-runs mismatch-runs budget clean
 
 # install the Python packages the project imports
 setup:
@@ -14,9 +15,12 @@ setup:
 demo: setup
 	$(PYTHON) scripts/demo.py
 
-# what CI runs: pytest, the whole sign-off, then the list of what is open
-test: setup pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# what CI runs: pytest, the whole sign-off of every configuration, then the list of what is open
+test: setup layout pytest
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
@@ -25,13 +29,32 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# bandgap core layout from the kit's Magic generators, written to build/layout
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nectar_bandgap_core.tcl < /dev/null
+
+# picture of the core layout in doc/nectar_bandgap_core.png (generated)
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# design-review runs at the corners, recorded in doc/review-runs.md
-review-runs:
+# design-review runs at the corners and the crossings, recorded in doc/review-runs.md
+review-runs: layout
 	bash scripts/review_runs.sh > doc/review-runs.md
+
+# block mismatch runs, recorded in doc/mismatch-runs.md and doc/mismatch-runs.json
+mismatch-runs: setup
+	$(PYTHON) scripts/mismatch_runs.py --samples $(MISMATCH_SAMPLES)
+
+# error budget against the spread run, written to doc/error-budget.md
+budget: setup
+	$(PYTHON) scripts/error_budget.py
 
 clean:
 	rm -rf build

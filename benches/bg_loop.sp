@@ -5,12 +5,13 @@ Vdd RAIL 0 {vdd}
 Rrail RAIL VDD 10
 
 * monitor blocks as in nectar_top, with OUT and DRV apart
-Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB HOK nectar_bg_start
+Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Xdivider VDD 0 OK 0 VDD 0 0 0 0 VDD VTAP nectar_divider
 Xcomp VDD 0 VTAP VCMP IBN CMPO nectar_comp
 Xschmitt VDD 0 CMPO OK nectar_schmitt
-Xrstgate VDD 0 OK BGOK VDD NRST nectar_rstgate
+Xrstgate VDD 0 OK BGOK VDD LOWRAIL NRST nectar_rstgate
 Cnrst NRST 0 1p
 
 * loop break: DC closed through the inductor, AC driven at DRV
@@ -26,7 +27,7 @@ Cbreak DRVDC 0 1
 .control
 set num_threads=1
 op
-print v(vref) v(out) v(xstart.run) v(stb) v(hok) v(bgok) v(xbandgap.xcore.tail) v(ndg) v(xbandgap.ds)
+print v(vref) v(out) v(xstart.run) v(stb) v(railok) v(bgok) v(xbandgap.xcore.tail) v(ndg) v(xbandgap.ds)
 ac dec 20 1 10meg
 
 * loop gain T = -v(out)/v(drv), phase taken at its unity crossing

@@ -86,13 +86,11 @@ def trim_code():
     return code
 
 
-def bench_trim():
-    code = trim_code()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
+def thresholds(code):
     # Ramp fast to 1.5 V, at 0.1 V/ms through the rising thresholds, fast to the corner
     # rail, then fast to 1.6 V and at 0.1 V/ms through the falling thresholds. The slow
     # windows keep the error of the bandgap loop under 0.5 mV.
+    vdd = float(os.environ["SIGNOFF_VDD"])
     slow = min(vdd, 1.66)
     points = [(0, 0), (200e-6, 1.5), (400e-6, 1.5)]
     points.append((points[-1][0] + (slow - 1.5) / 100, slow))
@@ -106,8 +104,11 @@ def bench_trim():
     simulate("trimmed", circuit, RECORD.format(end=f"{end:.6g}", path=ramp))
 
     # Rising threshold on the way up, falling threshold after it
-    vrise = rising_threshold_mv(ramp)
-    vfall = falling_threshold_mv(ramp)
+    return rising_threshold_mv(ramp), falling_threshold_mv(ramp)
+
+
+def bench_trim():
+    vrise, vfall = thresholds(trim_code())
     print(f"vrise_mv = {vrise:.2f}")
     print(f"vfall_mv = {vfall:.2f}")
     print(f"hyst_mv = {vrise - vfall:.2f}")
@@ -116,32 +117,58 @@ def bench_trim():
 def bench_por():
     code = trim_code()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vrise = thresholds(code)[0] / 1000
+    print(f"  rising threshold {1000 * vrise:.1f} mV")
 
-    # Ramp 0 to the rail in 100 us and in 1 us, and once with TRIMOK held low
+    # Ramp 0 to the rail in 100 us and in 1 us, once with TRIMOK held low, and two power
+    # losses after a settled start: to 0 V for 50 us and to 0.5 V for 20 us, each back in 1 us
+    lost = f"PWL(0 0 100u {vdd} 400u {vdd} 401u 0 451u 0 452u {vdd})"
+    dipped = f"PWL(0 0 100u {vdd} 400u {vdd} 401u 0.5 421u 0.5 422u {vdd})"
     circuit = "\n".join([
         f"Vslow SLOW 0 PWL(0 0 100u {vdd})", monitor("SLOW", code, suffix="s"),
         f"Vfast FAST 0 PWL(0 0 1u {vdd})", monitor("FAST", code, suffix="f"),
-        f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h")])
-    control = """save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth)
-tran 0.1u 200u
+        f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h"),
+        f"Vlost LOST 0 {lost}", monitor("LOST", code, suffix="l"),
+        f"Vdip DIP 0 {dipped}", monitor("DIP", code, suffix="d")])
+
+    # Windows run from VDD = 0.9 V to the part's own rising threshold. After a power loss
+    # they run on for 20 us, which only a restarted BGOK delay holds.
+    control = f"""save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth) v(vddl) v(nrstl) v(vddd) v(nrstd)
+tran 0.1u 600u
 meas tran slow_from when v(vdds)=0.9 rise=1
-meas tran slow_to when v(vdds)=1.53 rise=1
+meas tran slow_to when v(vdds)={vrise:.4f} rise=1
 let slow_share = v(nrsts)/v(vdds)
 meas tran slow_max max slow_share from=slow_from to=slow_to
 meas tran fast_from when v(vddf)=0.9 rise=1
-meas tran fast_to when v(vddf)=1.53 rise=1
+meas tran fast_to when v(vddf)={vrise:.4f} rise=1
 let fast_share = v(nrstf)/v(vddf)
 meas tran fast_max max fast_share from=fast_from to=fast_to
 meas tran held_from when v(vddh)=0.9 rise=1
 let held_share = v(nrsth)/v(vddh)
-meas tran held_max max held_share from=held_from to=200u"""
+meas tran held_max max held_share from=held_from to=600u
+meas tran lost_released find v(nrstl) at=399u
+meas tran lost_from when v(vddl)=0.9 rise=2
+let lost_share = v(nrstl)/v(vddl)
+meas tran lost_max max lost_share from=lost_from to=471u
+meas tran lost_release when v(nrstl)={vdd / 2:.4f} rise=2
+meas tran dip_released find v(nrstd) at=399u
+meas tran dip_from when v(vddd)=0.9 rise=2
+let dip_share = v(nrstd)/v(vddd)
+meas tran dip_max max dip_share from=dip_from to=441u
+meas tran dip_release when v(nrstd)={vdd / 2:.4f} rise=2"""
     figures = simulate("ramps", circuit, control)
+    for name in ("lost", "dip"):
+        if figures[f"{name}_released"] < 0.9 * vdd:
+            raise BenchError(f"NRST was not released before the {name} power loss ({figures[name + '_released']:.3f} V)")
 
-    # The window ends at 1.53 V, the lowest trimmed falling threshold, below any rising one
-    worst = max(figures["slow_max"], figures["fast_max"])
+    worst = max(figures["slow_max"], figures["fast_max"], figures["lost_max"], figures["dip_max"])
     print(f"slow_pct = {100 * figures['slow_max']:.3f}")
     print(f"fast_pct = {100 * figures['fast_max']:.3f}")
     print(f"trimok_low_pct = {100 * figures['held_max']:.3f}")
+    print(f"lost_pct = {100 * figures['lost_max']:.3f}")
+    print(f"dip_pct = {100 * figures['dip_max']:.3f}")
+    print(f"lost_release_us = {1e6 * (figures['lost_release'] - 451e-6):.1f}")
+    print(f"dip_release_us = {1e6 * (figures['dip_release'] - 421e-6):.1f}")
     print(f"nrst_max_pct = {100 * worst:.3f}")
 
 

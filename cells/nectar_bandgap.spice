@@ -1,6 +1,6 @@
 * nectar bandgap reference
 
-.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB HOK
+.subckt nectar_bandgap VDD VSS PG OUT DRV NDG VAT VREF VCMP IBN STB WB
 
 * core: pnp array, R1, R3, R4 and the OTA
 Xcore VDD VSS VA VB VAT VREF VCMP IBN X OUT nectar_bandgap_core
@@ -31,19 +31,6 @@ XMPD NDG DRV DS VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58
 XMND NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMNM PG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
-* headroom replica
-* The loop runs out of rail when the OTA output, a driver V_SG below VDD, falls to its
-* tail node plus a saturation voltage. The replica stacks a copy of the driver at ten
-* times its current density, about 0.4 V across RR, and a sink of 0.2 uA, so it starves
-* 0.02 to 0.13 V of rail before the reference moves by 1% (bg_supply bench, all three
-* corners). The tail node barely moves with temperature, so a resistor stands for it.
-XMPR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRR GR NR VSS sky130_fd_pr__res_high_po w=0.35 l=2100
-XMNR NR IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half the replica current against three eighths: HOK high while the replica runs
-XMPH HOK GR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNH HOK IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-
 * load precharge during start-up, 0.1 uA
 * The load diode has no current until the bandgap runs and would sit at VDD, and the tail
 * needs tens of microseconds to pull its 3 pF down. Biasing it while STB is high lets
@@ -63,9 +50,6 @@ CWOUT OUT VSS 10f
 CWX X VSS 10f
 CWNDG NDG VSS 5f
 CWXQ XQ VSS 2f
-CWGR GR VSS 10f
-CWNR NR VSS 5f
-CWHOK HOK VSS 3f
 CWDS DS VSS 5f
 CWREF VREF VSS 20f
 CWCMP VCMP VSS 10f

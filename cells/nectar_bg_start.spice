@@ -1,6 +1,6 @@
 * nectar bandgap start-up and BGOK
 
-.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB HOK
+.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL
 
 * always-on bias, 0.25 uA at 1.8 V
 * Needed because every bandgap current is near zero in the dead state, where the ratio
@@ -54,32 +54,32 @@ XMP28 OUT OUT CR VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=14.5 as=14.5 pd=1
 XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN9 LOK NDG VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=1 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
-* regulation good: RUN, LOK and headroom
+* regulation good: RUN, LOK and the rail sense
 XMP10 NOTOK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP11 NOTOK LOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP31 NOTOK HOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP31 NOTOK RAILOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN12 NOTOK RUN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN13 N1 LOK N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN32 N2 HOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN32 N2 RAILOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* delay, 3.3 pF to VDD run down by 24 nA of the always-on bias, about 100 us
-* DLY starts at VDD with the rail and is pulled back there at once whenever regulation
-* is lost. Only the always-on bias runs it down, so a start-up overshoot of the bandgap
-* current cannot shorten the delay.
-XMP33 OKALL NOTOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN34 OKALL NOTOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP15 DLY OKALL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN16 DLY OKALL DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN14 DS WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XCDLY VDD DLY sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* delay, 3.3 pF charged by 24 nA of the always-on bias, about 100 us
+* DLY is pulled to VSS at once whenever regulation is lost or the rail sense sees a low rail,
+* through NMOS only, so every power loss restarts the delay. Only the always-on bias charges
+* it, so a start-up overshoot of the bandgap current cannot shorten the delay.
+XMN14 DB WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMP14 DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP15 DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP16 DLY NOTOK DC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN15 DLY NOTOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT, so it still discharges the capacitor from LOWRAIL at a 0.9 V rail
+XMN16 DLY LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* output buffer, three inverters
+* output buffer, two inverters
 XMP17 D1 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN18 D1 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMP35 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN36 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMP19 BGOK D2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN20 BGOK D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP19 BGOK D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN20 BGOK D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 CWREP VREP VSS 10f
@@ -94,10 +94,10 @@ CWLOK LOK VSS 3f
 CWWB WB VSS 5f
 CWNOK NOTOK VSS 5f
 CWN2 N2 VSS 1f
-CWDS DS VSS 3f
+CWDB DB VSS 3f
+CWDC DC VSS 2f
+CWDLY DLY VSS 5f
 CWD1 D1 VSS 3f
-CWD2 D2 VSS 3f
-CWOKA OKALL VSS 3f
 CWBG BGOK VSS 20f
 
 .ends nectar_bg_start

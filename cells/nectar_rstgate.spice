@@ -1,6 +1,6 @@
 * nectar reset gate
 
-.subckt nectar_rstgate VDD VSS OK BGOK TRIMOK NRST
+.subckt nectar_rstgate VDD VSS OK BGOK TRIMOK LOWRAIL NRST
 
 * gate hold-up, 10 MOhm
 * The resistor holds G at VDD below the PMOS threshold, where none of the pull-ups conducts.
@@ -29,16 +29,21 @@ XMNA G OK S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 XMNB S1 BGOK S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC S2 TRIMOK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output driver
-* LVT pull-down so NRST is held from a 0.9 V rail at ss -40 C
-* L=1 keeps its leakage at ff 85 C low while NRST is released
+* output driver, NOR of G and LOWRAIL
+* LVT pull-downs so NRST is held from a 0.9 V rail at ss -40 C
+* L=1 keeps their leakage at ff 85 C low while NRST is released
+* LOWRAIL comes from the rail sense, which needs no bandgap current, so on a fast fall
+* below the chain's headroom it cuts the pull-up and asserts NRST even when G is stuck low.
 XMNO NRST G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO NRST G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL NRST LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL PU LOWRAIL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO NRST G PU VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 CWG G VSS 5f
 CWS1 S1 VSS 1f
 CWS2 S2 VSS 1f
 CWN NRST VSS 5f
+CWPU PU VSS 2f
 
 .ends nectar_rstgate

@@ -16,7 +16,10 @@ XNBG BGOK CBG 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd
 XPTR TRIMOK CTR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNTR TRIMOK CTR 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-XGATE VDDGATE 0 OK BGOK TRIMOK NRST nectar_rstgate
+* LOWRAIL held low, as from the rail sense on a good rail
+XNLR LOWRAIL VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XGATE VDDGATE 0 OK BGOK TRIMOK LOWRAIL NRST nectar_rstgate
 CNRST NRST 0 1p
 
 .control

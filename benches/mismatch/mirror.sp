@@ -1,0 +1,39 @@
+nectar bandgap mirror leg currents, one mismatch sample
+
+* ramp the rail up in 200 us through 10 ohm, then hold it
+Vrail RAIL 0 PWL(0 0 200u {vdd})
+Rrail RAIL VDD 10
+
+* run the bandgap with its start-up
+Xbandgap VDD 0 PG OUT OUT NDG VAT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
+Cvcmp VCMP 0 50f
+
+.include cells/nectar_bandgap.spice
+.include cells/nectar_bg_start.spice
+.include cells/nectar_railsense.spice
+
+.control
+set num_threads=1
+save v(vdd) v(bgok) @m.xbandgap.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xbandgap.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xbandgap.xmp3.msky130_fd_pr__pfet_01v8[id]
+tran 2u 800u
+
+* read the leg currents: VA (MP1), VB (MP2) and VREF (MP3)
+meas tran rail find v(vdd) at=800u
+meas tran bgok_v find v(bgok) at=800u
+meas tran leg_a find @m.xbandgap.xmp1.msky130_fd_pr__pfet_01v8[id] at=800u
+meas tran leg_b find @m.xbandgap.xmp2.msky130_fd_pr__pfet_01v8[id] at=800u
+meas tran leg_ref find @m.xbandgap.xmp3.msky130_fd_pr__pfet_01v8[id] at=800u
+
+* divide by the VA leg, in percent
+let mirror_b_pct = 100*(leg_b/leg_a - 1)
+let mirror_ref_pct = 100*(leg_ref/leg_a - 1)
+let leg_a_ua = 1e6*leg_a
+if bgok_v > 0.9*rail
+  print mirror_b_pct mirror_ref_pct leg_a_ua
+else
+  echo "bandgap not in regulation: BGOK = $&bgok_v V"
+end
+.endc
+.end
