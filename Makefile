@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r python/requirements.txt
 
 # whole monitor at typical: thresholds printed, plot in build/demo
-demo: setup
+demo: setup layout
 	$(PYTHON) scripts/demo.py
 
 # what CI runs: pytest, the whole sign-off of every configuration, then the list of what is open

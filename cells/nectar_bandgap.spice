@@ -38,6 +38,12 @@ XMNM PG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=2
 XMN11 X STB XQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN12 XQ WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 
+* balance of the OTA output nodes
+* A falling rail pulls current out of every node that follows it. The OTA runs on 40 nA, so the
+* 0.18 pF more to VSS on OUT than on X (driver gate, start-up sink and clamp) took 2.3 mV of input
+* error and sagged Vref by 3% on an 8 V/ms fall. This capacitor gives X the same load.
+XCBAL X VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+
 * compensation, dominant pole at the OTA output
 XCC VDD OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -146,3 +146,145 @@ Second review
        0.8 pF MIM bootstrap to VDD holds the pull-down gate up on a fast ramp. NRST stays
        below 0.04% of VDD on 1 us and 100 us ramps at every corner.
      - ``por`` (prints ``fast_pct`` and ``slow_pct``), ``block_rstgate``.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and benches and by whole-circuit runs on its
+schematic netlists, for cases that no locked row runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - A 1 us fall to 1.0 V held 20 us leaves NRST released: for the whole dip at ss_cold,
+       for about 4 us at tt and 1.5 us at ff_hot. The "ok" nodes keep their last state once
+       no PMOS conducts, because their pull-downs run on the bandgap's own currents.
+     - Serious
+     - Fixed at the cause with a new block, nectar_railsense (reviewed below). A headroom
+       replica on the always-on bias drives LOWRAIL, which cuts the NRST pull-up and turns on
+       an LVT pull-down through NMOS paths only. NRST now stays below 0.011% of the rail from
+       5 us after the fall on 1 us dips to 1.40, 1.20, 1.00 and 0.90 V, held 5 to 100 us, and
+       is asserted within 2.6 us at tt, ss_cold and ff_hot.
+     - ``dips`` rows dips_nrst_low and dips_assert at every corner; ``block_railsense``.
+   * - S1b
+     - Found while building the dips bench: on a fall to 1.0 V in 100 us (8 V/ms) Vref sagged
+       by 3%, so NRST was asserted only 6 to 8 us after the rail passed 1.53 V.
+     - Serious
+     - The 40 nA OTA saw 0.18 pF more to ground on its output than on its diode node, which
+       a falling rail turns into 2.3 mV of input error. A 0.18 pF MIM on the diode node
+       balances the two. The same fall now asserts NRST 0.7 to 1.5 us after 1.53 V.
+     - ``dips`` rows dips_midrate_nrst_low and dips_midrate_assert at every corner.
+   * - S2
+     - After a power loss (0 V for 50 us, or 0.5 V for 20 us, 1 us edges) NRST reached 27% of
+       the rail at 0.9 V, or followed the rail to 1.16 V. The BGOK delay capacitor kept its
+       charge across the loss, so BGOK came back high at once.
+     - Serious
+     - The delay capacitor now sits on VSS and is reset through NMOS by NOTOK and by LOWRAIL.
+       The rail sense catches a fast loss with a charge held on a capacitor (VF), which keeps
+       LOWRAIL and the delay reset working on a rail too low for any other stage. NRST stays
+       below 0.04% of the rail from 0.9 V on the return, and BGOK's delay restarts (NRST is
+       released 69 to 127 us after the return).
+     - ``por`` (figures lost_pct, dip_pct, lost_release_us, dip_release_us; nrst_max_pct
+       covers both) at every corner.
+   * - S3
+     - With mismatch the trimmed falling threshold reached 1529.1 mV at -40 C. The curve
+       peaked near 60 C.
+     - Serious
+     - R3/R1 lowered to 9.9 and R4 raised to keep Vref, which puts the peak near 22 C. The
+       trimmed threshold without mismatch spans 1539.8 to 1551.4 mV over the corners and
+       temperatures (extracted core), and 20 samples at tt span 1535.9 to 1551.9 mV.
+     - ``trim`` rows, and the sampled row trimmed_fall_mismatch.
+   * - S4
+     - With mismatch the hysteresis reached 50.9 mV. The comparator's own hysteresis came
+       from a cross pair 24% wider than the diodes and spread from 0.9 to 11.5 mV.
+     - Serious
+     - The cross pair is now 10% narrower than the diodes (W = 9 and 10, L = 2), so the load
+       stays short of latching. Its input hysteresis is 0.56 mV with 0.14 mV sigma (16-sample
+       block run), and the divider sets the total: 20.4 to 22.0 mV over 20 samples and three
+       temperatures.
+     - Sampled rows trimmed_hysteresis_mismatch and trimmed_rise_mismatch.
+   * - S5
+     - Bench figures hid misses: bg_start printed the lower ramp only, the por window stopped
+       at 1.53 V, iq did not fail with NRST low, and the fault patch no longer applied.
+     - Moderate
+     - bg_start prints both ramps under vref_mv; por reads the part's own rising threshold
+       from a trimmed slow ramp and runs to it; iq gives no figure unless NRST is released.
+       The fault patch was remade, then moved to the drawn core's configuration, where LVS
+       catches it, since the schematic of a drawn block is no longer simulated. A new
+       circuit fault (the start-up sink switched by RUN in place of STB) breaks the start-up
+       row.
+     - The rows themselves; the [[fault]] entries of both configurations.
+   * - S6
+     - 4.97 uA at tt against a budget near 4 uA.
+     - Minor
+     - The start-up replica leg runs at a quarter of the branch current, the comparator on
+       two IBN copies in place of four, the divider at 4.5 MOhm, and the HOK replica is gone
+       (the rail sense replaces it). The current is 3.96 uA.
+     - ``iq`` at tt.
+
+Review of the rail sense
+------------------------
+
+The rail sense was reviewed before it was built, from the specification, the plan and the
+proposed change with a prototype subcircuit, by simulating the block alone at seven corners and
+over mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - Single compare and replica sinks of unequal width (W = 0.42 and 0.56, L = 4) gave an
+       effective ratio near 0.9 in place of 0.75. Over 500 seeds at tt 4.2% of parts tripped
+       above 1.53 V and 0.6% never left reset at 1.98 V.
+     - Serious
+     - Sinks built from unit devices (W = 0.7, L = 20), four against three. Over 40 seeds the
+       trip has 17 mV sigma at tt and 22 mV at ff -40 C, and every sample releases.
+     - Rows rail_sense_trip (every corner) and rail_sense_trip_mismatch (30 samples at tt).
+   * - T2
+     - On a fast return of the rail WB and GR lag by about a microsecond, the compare leg
+       opens, and LOWRAIL stays low up to 1.1 to 1.4 V.
+     - Serious
+     - The proposed capacitor from VDD to LOWRAIL was not used, since it breaks the fall case.
+       A fast loss is caught on the way down instead: the charge held on VF drives LOWRAIL and
+       holds RAILOK low through CATCH, so the BGOK delay is reset during the loss and NRST is
+       held by the reset gate's bootstrapped pull-down on the return.
+     - ``por`` power-loss cases at every corner; crossings in doc/review-runs.md.
+   * - T3
+     - The output inverter (PMOS W = 2, L = 1) lifted LOWRAIL at only 0.2 V/us at ss -40 C on a
+       0.9 V rail.
+     - Moderate
+     - PMOS W = 8, L = 0.5 and NMOS W = 0.42, L = 2.
+     - ``dips`` at ss_cold (0.90 V cases asserted within 2.6 us).
+   * - T4
+     - The trip sits below the bandgap's 1% point at ss 85 C and spans more over temperature
+       than the bandgap's limit does.
+     - Moderate
+     - The replica now runs at the master's current density. The trip still spans 1.16 to
+       1.46 V over the seven corners against 1.17 to 1.38 V for the bandgap, and sits about
+       10 mV below it at ss 85 C, where the comparator still decides (crossing runs).
+     - ``block_railsense`` and ``dips`` at the crossings, doc/review-runs.md.
+   * - T5
+     - With the delay capacitor on VSS nothing discharges it while the rail is at 0 V, and
+       BGOK follows the rail up to 0.7 to 0.9 V on a return.
+     - Moderate
+     - The power-loss catch resets the delay during the loss; the proposed resistor to VDD
+       was not used, because it would set the delay itself and leak while reset holds DLY low.
+     - ``por`` (lost_release_us and dip_release_us show the restarted delay).
+   * - T6
+     - The prototype's parameter defaults did not match the swept values.
+     - Minor
+     - The cell has no parameters.
+     - None needed.

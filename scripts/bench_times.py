@@ -4,15 +4,19 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "build" / "signoff" / "nectar" / "spec"
+CONFIGS = ("nectar", "nectar_bandgap_core")
 
 
 def main():
     # Each run folder: netlist written at its start, log closed at its end
-    if not SPEC.is_dir():
-        sys.exit(f"error: no sign-off run folders in {SPEC}")
+    folders = []
+    for config in CONFIGS:
+        spec = ROOT / "build" / "signoff" / config / "spec"
+        if not spec.is_dir():
+            sys.exit(f"error: no sign-off run folders in {spec}")
+        folders += sorted(path for path in spec.glob("*/*") if path.is_dir())
     rows = []
-    for folder in sorted(path for path in SPEC.glob("*/*") if path.is_dir()):
+    for folder in folders:
         start = folder / "cells.spice"
         logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
         if not start.exists() or not logs:

@@ -15,8 +15,8 @@ OUT = ROOT / "build" / "demo"
 
 def main():
     # Run the production trim and the trimmed ramp at tt, 27 C
-    print("running the trim bench at tt, 27 C (schematic)", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/nectar.toml", "trim", "--corner", "tt", "--at", "temp=27"],
+    print("running the trim bench at tt, 27 C (extracted core, other blocks schematic)", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/nectar.toml", "trim", "--corner", "tt", "--at", "temp=27", "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stdout.strip())
     if done.returncode != 0 or not (RUN / "trimmed.txt").exists():
@@ -38,7 +38,7 @@ def main():
     axes.axvspan(1.53, 1.57, color="0.9", label="trimmed falling limits")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("V(NRST) / V(VDD)")
-    axes.set_title("nectar-sentry at tt, 27 C, schematic")
+    axes.set_title("nectar-sentry at tt, 27 C, extracted core")
     axes.legend(loc="center right", fontsize=8)
     figure.tight_layout()
     OUT.mkdir(parents=True, exist_ok=True)

@@ -17,7 +17,7 @@ bench() {
             "$bench $corner:"*) echo "| $bench | $corner | ${line#*: } |" ;;
             *) echo "| $bench | $corner | FAILED: $line |" ;;
         esac
-    done > "$work/$config.$bench.md"
+    done > "$work/${config//\//_}.$bench.md"
 }
 
 # Design-review runs at the sign-off corners
@@ -63,7 +63,7 @@ echo
 echo "| bench | corner | figures |"
 echo "|---|---|---|"
 for name in bg_supply review_start review_release review_hysteresis block_comp block_divider block_railsense; do
-    cat "$work/$review.$name.md"
+    cat "$work/${review//\//_}.$name.md"
 done
 echo
 echo "## Crossings"
@@ -75,5 +75,5 @@ echo
 echo "| bench | corner | figures |"
 echo "|---|---|---|"
 for name in bg_start bg_loop bg_supply block_railsense block_rstgate block_comp block_divider block_schmitt dips por trim; do
-    cat "$work/$cross.$name.md"
+    cat "$work/${cross//\//_}.$name.md"
 done

@@ -103,3 +103,60 @@ Seen in the first steps bench: a falling DC sweep of the whole circuit stepped t
 nearly every point and took two minutes a code.
 Fix: the steps and spread benches read the thresholds from slow transient ramps (0.6 and
 0.1 V/ms), one sawtooth a code.
+
+## Comparator three microseconds late at 1.40 V
+Seen in the dips bench at tt: on a 1 us fall to 1.40 V the comparator output fell 3 us after the
+tap crossed VCMP, although the overdrive was 60 mV.
+The loads had been made W = 20, L = 4 for matching, so each latch node carried about 1.7 pF
+against a 0.2 uA tail.
+Fix: loads of W = 10, L = 2 with a cross pair 10% narrower. The decision now takes about 1 us
+after the crossing, and the hysteresis spread stays small.
+
+## Reference sagged 3% on an 8 V/ms fall
+Seen in the dips bench at every corner: on a fall to 1.0 V in 100 us, Vref fell from 808 to 782 mV,
+the comparator tripped near 1.48 V and NRST was asserted 6 to 8 us after the rail passed 1.53 V.
+The OTA runs on 40 nA, and its output node carried about 0.18 pF more to VSS than its diode node.
+A falling rail drew that difference out of the output, which the OTA could only supply with 2.3 mV
+of input error, ten times larger at Vref.
+Fix: a 0.18 pF MIM from the diode node X to VSS balances the two nodes. The same fall now asserts
+NRST 0.7 to 1.5 us after 1.53 V, and the trimmed hysteresis read on 0.1 V/ms ramps fell by 1 mV.
+
+## LOWRAIL too slow on a 0.9 V rail at ss, -40 C
+Seen in the dips bench at ss_cold: on a 1 us fall to 0.9 V NRST was asserted after 6 us.
+The rail sense's output PMOS (W = 2, L = 1) had only 0.9 V of V_SG and lifted LOWRAIL at about
+0.2 V/us.
+Fix: PMOS W = 8, L = 0.5, with a weak NMOS (W = 0.42, L = 2) beside it.
+
+## Power loss to 0.5 V not caught at ss, -40 C
+Seen in the por bench at ss_cold: after 20 us at 0.5 V NRST was released 0.6 us into the return,
+and BGOK's delay did not restart.
+During the loss the always-on bias barely conducts, so RAILOK floated near 0.6 V and the output
+NMOS discharged LOWRAIL before the delay capacitor was empty. Capacitors tried first on GR, RAILOK
+and LOWRAIL either slowed the fall detection or coupled LOWRAIL below ground on a fast fall, and
+a kick of the rising rail into a resistor came too late from a 0.5 V start.
+Fix: VF holds the rail's charge for a few microseconds. A fast loss opens two PMOS from VF, one
+into LOWRAIL and one into CATCH, which holds RAILOK low until the rail is back. The delay is now
+reset during the loss at every corner.
+
+## Large replica slowed the fall detection
+Seen in the dips bench at ss_cold: with the replica PMOS at W = 5.6, L = 20 a 1 us fall to 1.0 V
+was asserted only after 4.2 us.
+Its gate capacitance (about 2 pF) held GR for microseconds, so the replica kept running after the
+rail had fallen.
+Fix: W = 2.8, L = 10 at the same current density, with RR lengthened to keep the trip.
+
+## Ratio test moved with a narrower replica resistor
+Seen in review_release at tt: after the start-up replica leg was cut to a quarter of the branch
+current, its resistors scaled by four in a narrower res_high_po made the test let go at 49% of the
+regulated current in place of 67%.
+The narrow resistor's end and width terms do not scale with length.
+Fix: the lengths were set from two runs (1697 and 5092 um at w = 0.35). The test now lets go at
+66%, 76% and 56% of the regulated current at tt, ss_cold and ff_hot.
+
+## Planted OTA fault no longer caught
+Seen in the sign-off's fault check once the core had its layout key: the swapped OTA inputs no
+longer broke the start-up row.
+A drawn block is simulated from its extracted layout, so a patch to its schematic changes nothing
+that the rows simulate.
+Fix: the patch now belongs to the core's own configuration, where LVS catches it, and a new circuit
+fault in a schematic cell (the start-up sink switched by the wrong net) guards the start-up row.
