@@ -34,7 +34,11 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nectar_bandgap_core.tcl < /dev/null
+	@mkdir -p build/layout
+	@echo "drawing the bandgap core in Magic, log in build/layout/magic.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/nectar_bandgap_core.tcl < /dev/null \
+	    > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -h "^wrote" build/layout/magic.log
 
 # picture of the core layout in doc/nectar_bandgap_core.png (generated)
 layout-png: layout

@@ -190,7 +190,7 @@ schematic netlists, for cases that no locked row runs.
        The rail sense catches a fast loss with a charge held on a capacitor (VF), which keeps
        LOWRAIL and the delay reset working on a rail too low for any other stage. NRST stays
        below 0.04% of the rail from 0.9 V on the return, and BGOK's delay restarts (NRST is
-       released 69 to 127 us after the return).
+       released 70 to 128 us after the return).
      - ``por`` (figures lost_pct, dip_pct, lost_release_us, dip_release_us; nrst_max_pct
        covers both) at every corner.
    * - S3
@@ -198,8 +198,8 @@ schematic netlists, for cases that no locked row runs.
        peaked near 60 C.
      - Serious
      - R3/R1 lowered to 9.9 and R4 raised to keep Vref, which puts the peak near 22 C. The
-       trimmed threshold without mismatch spans 1539.8 to 1551.4 mV over the corners and
-       temperatures (extracted core), and 20 samples at tt span 1535.9 to 1551.9 mV.
+       trimmed threshold without mismatch spans 1540.1 to 1552.0 mV over the corners and
+       temperatures (extracted core), and 20 samples at tt span 1536.4 to 1552.3 mV.
      - ``trim`` rows, and the sampled row trimmed_fall_mismatch.
    * - S4
      - With mismatch the hysteresis reached 50.9 mV. The comparator's own hysteresis came
@@ -208,7 +208,7 @@ schematic netlists, for cases that no locked row runs.
      - The cross pair is now 10% narrower than the diodes (W = 9 and 10, L = 2), so the load
        stays short of latching. Its input hysteresis is 0.56 mV with 0.14 mV sigma (16-sample
        block run), and the divider sets the total: 20.4 to 22.0 mV over 20 samples and three
-       temperatures.
+       temperatures at tt, and 20.6 to 21.3 mV at the three corners.
      - Sampled rows trimmed_hysteresis_mismatch and trimmed_rise_mismatch.
    * - S5
      - Bench figures hid misses: bg_start printed the lower ramp only, the por window stopped
@@ -250,8 +250,10 @@ over mismatch.
        effective ratio near 0.9 in place of 0.75. Over 500 seeds at tt 4.2% of parts tripped
        above 1.53 V and 0.6% never left reset at 1.98 V.
      - Serious
-     - Sinks built from unit devices (W = 0.7, L = 20), four against three. Over 40 seeds the
-       trip has 17 mV sigma at tt and 22 mV at ff -40 C, and every sample releases.
+     - Sinks built from unit devices (W = 0.7, L = 20), four against three. In 40-seed block
+       runs outside the project (not kept) the trip had 17 mV sigma at tt and 22 mV at
+       ff -40 C. The project's 30-sample row at tt spans 1.275 to 1.347 V, and every sample
+       releases.
      - Rows rail_sense_trip (every corner) and rail_sense_trip_mismatch (30 samples at tt).
    * - T2
      - On a fast return of the rail WB and GR lag by about a microsecond, the compare leg

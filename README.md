@@ -9,9 +9,14 @@ sets the falling threshold to 1.55 V within +-20 mV from -40 to 85 C. The rail r
 
 The reference is a current-mode sub-1 V bandgap, whose output is divided down to about
 0.6 V (VCMP). A res_high_po ladder scales the rail to the same level, with a 5-bit trim at
-its bottom and two hysteresis segments at its top. An LVT comparator with a latching load
-and a Schmitt buffer compares the two, and the reset gate combines its output with BGOK and
-TRIMOK.
+its bottom and two hysteresis segments at its top. An LVT comparator with a load just short
+of latching and a Schmitt buffer compares the two, and the reset gate combines its output with
+BGOK and TRIMOK.
+
+A rail sense runs beside this chain. It needs no reference and no bandgap current, and it
+asserts NRST through NMOS paths alone whenever the rail is too low for the chain to decide,
+so a fast fall to any rail from 0.9 V up is caught. It also restarts BGOK's delay after every
+power loss, including losses too short and too deep for any other stage to act.
 
 ## Block diagram
 
@@ -20,15 +25,17 @@ TRIMOK.
        │                      │                       │                          │
  ┌─────┴──────┐  PG, OUT ┌────┴──────────────┐  VCMP ┌┴─────────────┐ CMPO ┌─────┴────┐
  │ bg_start   │◄────────►│ bandgap           ├──────►│ comp         ├─────►│ schmitt  │
- │ start-up,  │   VAT    │ pnp 1:8, R1, R3,  │  IBN  │ LVT pair,    │      └────┬─────┘
- │ ratio test,│◄─────────┤ R4 tap, PMOS      ├──────►│ latching load│           │ OK
- │ delay      │   HOK    │ driver, NMOS      │       └──────▲───────┘      ┌────┴─────┐
- └─────┬──────┘◄─────────┤ mirror, master    │              │ VTAP         │ rstgate  ├── NRST
-       │                 └───────────────────┘       ┌──────┴───────┐      │ OK·BGOK· │
-       │ BGOK                                        │ divider      │◄─OK  │ TRIMOK   │
-       ├─────────────────────────────────────────────┤ HYST top,    │      └────┬─────┘
-       │                                             │ TRIM bottom  │           │
-       └── BGOK (pin)                                └──────────────┘      TRIMOK (pin)
+ │ start-up,  │   VAT    │ core (drawn):     │  IBN  │ LVT pair,    │      └────┬─────┘
+ │ ratio test,│◄─────────┤ pnp 1:8, R1, R3,  ├──────►│ near-latching│           │ OK
+ │ delay      │          │ R4, OTA; mirrors, │       │ load         │      ┌────┴─────┐
+ └──┬───┬─────┘          │ driver, master    │       └──────▲───────┘      │ rstgate  ├── NRST
+    │   │ WB             └───────────────────┘              │ VTAP         │ NOR of   │
+    │   │   ┌────────────────────┐ RAILOK          ┌────────┴─────┐        │ G, LOW-  │
+    │   └──►│ railsense          ├────────────────►│ divider      │◄─OK    │ RAIL     │
+    │       │ headroom replica,  │ LOWRAIL         │ HYST top,    │        └────┬─────┘
+    │       │ power-loss catch   ├──► bg_start,    │ TRIM bottom  │             │
+    │       └────────────────────┘    rstgate      └──────────────┘       TRIMOK (pin)
+    └── BGOK (pin)
 ```
 
 ## Ports
@@ -36,50 +43,81 @@ TRIMOK.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | the watched rail (0 to 1.98 V) and ground |
-| TRIM0..TRIM4 | input | threshold code 0 to 31, default 16; a higher code raises both thresholds by about 4.6 mV a step |
-| HYST0, HYST1 | input | hysteresis code, default 1 (about 30 mV in total); the falling threshold does not depend on it |
+| TRIM0..TRIM4 | input | threshold code 0 to 31, default 16; a higher code raises both thresholds by about 4.5 mV a step |
+| HYST0, HYST1 | input | hysteresis code, default 1 (about 21 mV in total); the falling threshold does not depend on it |
 | TRIMOK | input | the codes are valid; NRST stays low while it is low; tie it high where no loader is used |
 | NRST | output | active-low reset, push-pull to VDD, rated into 1 pF |
-| BGOK | output | bandgap in regulation, after a delay of about 100 us |
+| BGOK | output | bandgap in regulation, after a delay of about 100 us; restarted by every power loss |
 
-The parent cell is `cells/nectar_top.spice`. Each block is one hand-written SPICE subcircuit
-in `cells/`, with the reason for each size beside the device.
+The parent cell is `cells/nectar_top.spice`. Each block is one SPICE subcircuit in `cells/`,
+with the reason for each size beside the device. The bandgap core (`nectar_bandgap_core`: the pnp
+array, R1, R3, R4 and the OTA) is drawn in `layout/nectar_bandgap_core.tcl`, and its netlist
+`cells/nectar_bandgap_core.spice` is typed out in unit resistor segments by
+`cells/nectar_bandgap_core.py`. Every other cell is hand-written.
 
 ## Results
 
-All figures come from the `signoff run signoff/nectar.toml` inside `.ci/run` of 2026-12-25 on the schematic
-netlists, with junction areas and estimated wire loads; no layout is extracted yet. The
-worst value over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 85 C, low) is given. Trimmed rows use the code that
-the production trim procedure takes from one untrimmed ramp at 27 C at each process corner.
+All figures come from `signoff run` on `signoff/nectar.toml` and `signoff/nectar_bandgap_core.toml`
+inside `.ci/run` of 2026-12-25, on a clean clone with an empty HOME. The bandgap core is simulated
+from its extracted layout (capacitance extracted), and every other block from its schematic with
+junction areas and estimated wire loads. The worst value over the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low) is
+given. Trimmed rows use the code that the production trim procedure takes from one untrimmed
+ramp at 27 C at each process corner.
 
-| Row | Limit | Result (schematic) | Where |
+| Row | Limit | Result | Where |
 |---|---|---|---|
-| Falling threshold, default codes | 1450 to 1650 mV | 1540.0 to 1546.1 mV | every corner |
-| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1537.1 to 1553.5 mV | worst at ff_hot, -40 C |
-| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 27.3 to 36.7 mV | worst at ss_cold, 85 C |
-| Rising threshold after trim | at most 1610 mV | 1589.4 mV | ff_hot, 85 C |
-| Untrimmed threshold less 1550 mV, mean +- 3 sigma | at most 62 mV | -51.5 to 50.6 mV | tt, 30 samples |
-| Same, stretch | at most 38.75 mV | 50.6 mV (missed) | tt, 30 samples |
-| Largest trim step, monotonic | at most 6 mV | 5.56 mV, monotonic | tt |
-| NRST on a 100 us and a 1 us ramp, from 0.9 V | at most 10% of VDD | 0.022% | ff_hot |
-| Brown-out response, 1.8 to 1.45 V in 1 us | at most 5 us | 1.29 us | ss_cold |
-| Quiescent current at 1.8 V | at most 8 uA | 4.97 uA | tt |
-| Ripple immunity, 50 mV at 1 MHz on 1.70 V (stretch) | at least 90% | 99.94% | tt |
-| Bandgap phase margin | at least 45 deg | 56.5 deg | ss_cold |
-| Bandgap start-up, Vref 100 us after 1 us and 100 us ramps | 760 to 840 mV | 808.7 to 812.4 mV | every corner |
+| Falling threshold, default codes | 1450 to 1650 mV | 1539 to 1553 mV | every corner |
+| Falling threshold after trim, -40 to 85 C | 1530 to 1570 mV | 1540 to 1552 mV | worst at ff_hot, -40 C |
+| Hysteresis after trim, HYST = 1 | 15 to 40 mV | 20.6 to 21.3 mV | every corner |
+| Rising threshold after trim | at most 1610 mV | 1573 mV | tt, 27 C |
+| Untrimmed threshold less 1550 mV, mean +- 3 sigma | at most 62 mV | -45.8 to 47.8 mV | tt, 30 samples |
+| Same, stretch | at most 38.75 mV | 47.8 mV (missed) | tt, 30 samples |
+| Largest trim step, monotonic | at most 6 mV | 5.40 mV, monotonic | tt |
+| NRST on 100 us and 1 us ramps and after power losses, from 0.9 V | at most 10% of VDD | 0.036% | ff_hot |
+| Brown-out response, 1.8 to 1.45 V in 1 us | at most 5 us | 2.30 us | ss_cold |
+| Quiescent current at 1.8 V | at most 8 uA | 3.96 uA | tt |
+| Ripple immunity, 50 mV at 1 MHz on 1.70 V (stretch) | at least 90% | 99.94% | ss_cold |
+| Bandgap phase margin | at least 45 deg | 54.6 deg | ss_cold |
+| Bandgap start-up, Vref 100 us after 1 us and 100 us ramps | 760 to 840 mV | 801.8 to 816.1 mV | every corner |
+| Drawn core start-up (its own configuration) | 760 to 840 mV | 801.8 to 816.1 mV | every corner |
 
-The Verilog-A model, the control logic and the drawn bandgap are not built yet. Their rows
-stand in `signoff/pending`, which also lists every other part not built yet.
+The drawn core passes DRC (the kit's KLayout deck and Magic) with no error and matches its
+schematic in LVS. It measures 178.6 by 149.1 um (26,621 um2). Its picture is
+`doc/nectar_bandgap_core.png`, generated from the GDS by `make layout-png`.
+
+These rows of the project's own come from the same run:
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| NRST share of the rail on 1 us dips to 1.40, 1.20, 1.00 and 0.90 V, held 5 to 100 us | at most 10% | 0.011% | ff_hot |
+| Time to assert on those dips | at most 5 us | 2.57 us | ss_cold |
+| NRST share on a fall to 1.0 V in 100 us (8 V/ms) | at most 10% | 0.011% | ff_hot |
+| Time to assert on that fall, from 1.53 V | at most 5 us | 1.53 us | ff_hot |
+| Rail sense trip, falling DC sweep | 1.15 to 1.50 V | 1.189 to 1.433 V | every corner |
+| Same, 30 mismatch samples | 1.15 to 1.50 V | 1.275 to 1.347 V | tt |
+| Trimmed falling threshold, 20 mismatch samples, -40 to 85 C | 1530 to 1570 mV | 1536 to 1552 mV | tt |
+| Trimmed hysteresis, same samples | 15 to 40 mV | 20.4 to 22.0 mV | tt |
+| Trimmed rising threshold, same samples | at most 1610 mV | 1573 mV | tt |
+
+The Verilog-A model, the control logic and the datasheet are not built yet. Their rows stand
+in `signoff/pending`, which also lists every other open item.
 
 ## Getting started
 
 You need the sign-off command `signoff`, which judges every row and prints its verdict on the
-last line. Only SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN, because the
-rows in `signoff/pending` are open. You also need ngspice 45, the SKY130 PDK under
-`$PDK_ROOT`, GNU make and Python 3.11. The Python packages are listed in
-`python/requirements.txt` and the make targets install them. The trim procedure needs only
-numpy, so scipy is not used.
+last line. Only SIGNOFF PASS is signed off. The present verdict of `signoff/nectar.toml` is
+SIGNOFF OPEN, because the rows in `signoff/pending` are open, and that of
+`signoff/nectar_bandgap_core.toml` is SIGNOFF PASS. You also need ngspice 45, Magic, Netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT`, GNU make and Python 3.11. The Python packages are
+listed in `python/requirements.txt` (numpy, scipy, pytest, matplotlib) and the make targets
+install them. The trim procedure needs only numpy, and the error budget uses scipy.
+
+Draw the core into `build/layout/nectar_bandgap_core.gds`:
+
+```
+make layout
+```
 
 Run the whole monitor at typical, with the production trim, its thresholds printed and a
 plot written to `build/demo/nectar_demo.png`:
@@ -88,44 +126,52 @@ plot written to `build/demo/nectar_demo.png`:
 make demo
 ```
 
-Run the tests, the whole sign-off and the list of open items, as CI does:
+Run the tests, the whole sign-off of both configurations and the list of open items, as CI does:
 
 ```
 make test
 ```
 
-Use `signoff sim signoff/nectar.toml BENCH --corner tt` to run one bench while designing, and
-`make review-runs` to rerun the design-review runs recorded in `doc/review-runs.md`.
+Use `signoff sim signoff/nectar.toml BENCH --corner tt` to run one bench while designing. The
+longer records are make targets: `make review-runs` reruns the design-review and crossing runs
+into `doc/review-runs.md`, `make mismatch-runs` the block mismatch runs into
+`doc/mismatch-runs.md`, and `make budget` the error budget into `doc/error-budget.md`.
 
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`, except trim, por, step and ripple. These run
 the production trim procedure (`python/nectar/`) on one untrimmed ramp at 27 C first, through
 `benches/trimmed.py`. The spread and steps benches read the falling threshold from slow
-transient ramps in place of DC sweeps, because a DC sweep through the latching comparator
-steps through gmin at nearly every point and takes minutes a sample.
+transient ramps in place of DC sweeps, because a DC sweep through the comparator steps through
+gmin at nearly every point and takes minutes a sample.
 
 | Bench | Figures | Time at tt (s) |
 |---|---|---|
-| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 2.7 |
-| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 2.9 to 3.6 a temperature |
-| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 1.4 a sample, 42 for 30 |
-| steps | falling threshold of every code, largest step, monotonic | 11.1 |
-| por | NRST share of VDD on 100 us and 1 us ramps, and with TRIMOK low | 7.6 |
-| step | brown-out response (run at ss_cold only) | 3.9 at ss_cold |
-| iq | supply current | 0.7 |
-| ripple | lowest NRST share of VDD under ripple | 6.3 |
-| bg_loop | bandgap phase margin | 0.6 |
-| bg_start | Vref after fast and slow ramps | 2.0 |
+| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 5.5 |
+| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 5 to 7 a temperature |
+| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 3 a sample |
+| steps | falling threshold of every code, largest step, monotonic | 29 |
+| por | NRST share of VDD on 100 us and 1 us ramps, with TRIMOK low, and after losses to 0 V for 50 us and to 0.5 V for 20 us; the window runs from 0.9 V to the part's own rising threshold, and 20 us past the return after a loss | 68 |
+| dips | NRST share and time to assert on six 1 us dips and one 8 V/ms fall, seven whole monitors in one run | 121 |
+| step | brown-out response (run at ss_cold only) | 9.2 at ss_cold |
+| iq | supply current, no figure unless NRST is released | 1.7 |
+| ripple | lowest NRST share of VDD under ripple | 14 |
+| bg_loop | bandgap phase margin | 1.4 |
+| bg_start | Vref after fast and slow ramps, both printed | 4.4 |
+| block_railsense | rail sense trip on a falling DC sweep | 1.2 |
 
 The times are wall seconds of one ngspice thread each, printed by `.ci/run` on a clean clone
-with an empty HOME on 2026-12-25. All runs of that sign-off took 142 s of CPU time together,
-and the whole CI run, set-up and pytest included, took 29 s of wall time on 8 cores and
-printed SIGNOFF OPEN.
+with an empty HOME on 2026-12-25, while the block mismatch runs used two other cores. The dips
+and por runs hold seven and five whole monitors each, about 17 s a monitor. All runs of that
+sign-off took 1230 s of CPU time together, and the whole CI run, set-up, layout and pytest
+included, took 180 s of wall time on 8 cores.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the plan's reviews, their fixes and the runs that
-  cover them.
-- `doc/review-runs.md`: the corner runs of `make review-runs` (generated).
+- `doc/design_review.rst`: the findings of the plan's reviews, of the first cut's review and of
+  the rail sense's review, their fixes and the runs that cover them.
+- `doc/review-runs.md`: the design-review runs at the corners and every block's shortest bench
+  at the crossings (generated).
+- `doc/error-budget.md` and `doc/mismatch-runs.md`: the error budget of the untrimmed threshold
+  and of the trimmed drift, and the block mismatch runs it reads (generated).
 - `doc/failures.md`: the design failures met, with cause and fix.

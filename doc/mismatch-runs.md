@@ -19,24 +19,24 @@ Every bench is a plain deck in benches/mismatch/, run at the typical corner (tt,
 
 | bench | figure | temperature (C) | mean | sigma | samples |
 |---|---|---|---|---|---|
-| mismatch_ota | ota_offset_mv | -40 | -0.027666 | 0.631 | 50 |
-| mismatch_ota | ota_offset_mv | 27 | -0.018768 | 0.5967 | 50 |
-| mismatch_ota | ota_offset_mv | 85 | -0.090448 | 0.6002 | 50 |
-| mismatch_ota | vref_mv | -40 | 806.035 | 7.11 | 50 |
-| mismatch_ota | vref_mv | 27 | 808.956 | 6.63 | 50 |
-| mismatch_ota | vref_mv | 85 | 806.043 | 6.711 | 50 |
-| mismatch_ota | vcmp_mv | -40 | 598.065 | 5.289 | 50 |
+| mismatch_ota | ota_offset_mv | -40 | -0.02757 | 0.6309 | 50 |
+| mismatch_ota | ota_offset_mv | 27 | -0.01873 | 0.5965 | 50 |
+| mismatch_ota | ota_offset_mv | 85 | -0.0912 | 0.5996 | 50 |
+| mismatch_ota | vref_mv | -40 | 806.036 | 7.109 | 50 |
+| mismatch_ota | vref_mv | 27 | 808.957 | 6.629 | 50 |
+| mismatch_ota | vref_mv | 85 | 806.036 | 6.716 | 50 |
+| mismatch_ota | vcmp_mv | -40 | 598.066 | 5.288 | 50 |
 | mismatch_ota | vcmp_mv | 27 | 600.233 | 4.932 | 50 |
-| mismatch_ota | vcmp_mv | 85 | 598.071 | 4.992 | 50 |
-| mismatch_mirror | mirror_b_pct | -40 | 0.030674 | 0.6609 | 50 |
-| mismatch_mirror | mirror_b_pct | 27 | 0.0254931 | 0.5609 | 50 |
-| mismatch_mirror | mirror_b_pct | 85 | 0.0228941 | 0.5021 | 50 |
-| mismatch_mirror | mirror_ref_pct | -40 | 0.218314 | 0.6283 | 50 |
-| mismatch_mirror | mirror_ref_pct | 27 | -0.259257 | 0.5308 | 50 |
-| mismatch_mirror | mirror_ref_pct | 85 | -0.592713 | 0.4737 | 50 |
-| mismatch_mirror | leg_a_ua | -40 | 0.529267 | 0.004892 | 50 |
+| mismatch_ota | vcmp_mv | 85 | 598.066 | 4.995 | 50 |
+| mismatch_mirror | mirror_b_pct | -40 | 0.0306725 | 0.6609 | 50 |
+| mismatch_mirror | mirror_b_pct | 27 | 0.0254944 | 0.5609 | 50 |
+| mismatch_mirror | mirror_b_pct | 85 | 0.0228981 | 0.5021 | 50 |
+| mismatch_mirror | mirror_ref_pct | -40 | 0.218311 | 0.6283 | 50 |
+| mismatch_mirror | mirror_ref_pct | 27 | -0.25926 | 0.5308 | 50 |
+| mismatch_mirror | mirror_ref_pct | 85 | -0.592691 | 0.4737 | 50 |
+| mismatch_mirror | leg_a_ua | -40 | 0.529268 | 0.004892 | 50 |
 | mismatch_mirror | leg_a_ua | 27 | 0.518628 | 0.004217 | 50 |
-| mismatch_mirror | leg_a_ua | 85 | 0.50179 | 0.004 | 50 |
+| mismatch_mirror | leg_a_ua | 85 | 0.501785 | 0.004004 | 50 |
 | mismatch_pnp | dvbe_mv | -40 | 43.3186 | 0.4272 | 50 |
 | mismatch_pnp | dvbe_mv | 27 | 56.0251 | 0.5314 | 50 |
 | mismatch_pnp | dvbe_mv | 85 | 66.7705 | 0.6441 | 50 |
@@ -70,18 +70,18 @@ Every bench is a plain deck in benches/mismatch/, run at the typical corner (tt,
 
 | bench | figure | temperature (C) | mean change | sigma of change | samples |
 |---|---|---|---|---|---|
-| mismatch_ota | ota_offset_mv | -40 | -0.008898 | 0.05413 | 50 |
-| mismatch_ota | vref_mv | -40 | -2.921 | 1.601 | 50 |
-| mismatch_ota | vcmp_mv | -40 | -2.168 | 1.188 | 50 |
-| mismatch_ota | ota_offset_mv | 85 | -0.07168 | 0.03165 | 50 |
-| mismatch_ota | vref_mv | 85 | -2.913 | 1.249 | 50 |
-| mismatch_ota | vcmp_mv | 85 | -2.161 | 0.9263 | 50 |
-| mismatch_mirror | mirror_b_pct | -40 | 0.005181 | 0.1001 | 50 |
-| mismatch_mirror | mirror_ref_pct | -40 | 0.4776 | 0.09765 | 50 |
-| mismatch_mirror | leg_a_ua | -40 | 0.01064 | 0.001272 | 50 |
-| mismatch_mirror | mirror_b_pct | 85 | -0.002599 | 0.05872 | 50 |
-| mismatch_mirror | mirror_ref_pct | 85 | -0.3335 | 0.05717 | 50 |
-| mismatch_mirror | leg_a_ua | 85 | -0.01684 | 0.0009143 | 50 |
+| mismatch_ota | ota_offset_mv | -40 | -0.00884 | 0.0542 | 50 |
+| mismatch_ota | vref_mv | -40 | -2.921 | 1.603 | 50 |
+| mismatch_ota | vcmp_mv | -40 | -2.167 | 1.189 | 50 |
+| mismatch_ota | ota_offset_mv | 85 | -0.07247 | 0.03141 | 50 |
+| mismatch_ota | vref_mv | 85 | -2.921 | 1.25 | 50 |
+| mismatch_ota | vcmp_mv | 85 | -2.167 | 0.927 | 50 |
+| mismatch_mirror | mirror_b_pct | -40 | 0.005178 | 0.1001 | 50 |
+| mismatch_mirror | mirror_ref_pct | -40 | 0.4776 | 0.09764 | 50 |
+| mismatch_mirror | leg_a_ua | -40 | 0.01064 | 0.001273 | 50 |
+| mismatch_mirror | mirror_b_pct | 85 | -0.002596 | 0.05872 | 50 |
+| mismatch_mirror | mirror_ref_pct | 85 | -0.3334 | 0.05716 | 50 |
+| mismatch_mirror | leg_a_ua | 85 | -0.01684 | 0.0009144 | 50 |
 | mismatch_pnp | dvbe_mv | -40 | -12.71 | 0.1668 | 50 |
 | mismatch_pnp | vbe_mv | -40 | 119.7 | 0.1536 | 50 |
 | mismatch_pnp | dvbe_mv | 85 | 10.75 | 0.1558 | 50 |
@@ -104,7 +104,7 @@ The OTA and mirror benches draw the same bandgap for a seed, so their figures pa
 | figures | correlation | samples |
 |---|---|---|
 | ota_offset_mv, mirror_b_pct | +0.533 | 50 |
-| ota_offset_mv, mirror_ref_pct | +0.188 | 50 |
+| ota_offset_mv, mirror_ref_pct | +0.187 | 50 |
 | ota_offset_mv, vref_mv | +0.399 | 50 |
 | mirror_b_pct, mirror_ref_pct | +0.491 | 50 |
 | mirror_b_pct, vref_mv | -0.110 | 50 |
@@ -118,21 +118,21 @@ Command: `signoff sim signoff/nectar.toml mismatch_gains --corner tt --schematic
 
 | term | threshold gain |
 |---|---|
-| ota | 19.51 |
-| leg_va | 8.437 |
-| leg_vb | -24 |
-| leg_vref | 15.64 |
+| ota | 19.47 |
+| leg_va | 8.412 |
+| leg_vb | -24.08 |
+| leg_vref | 15.54 |
 | pnp_one | 13.78 |
-| pnp_eight | 12.5 |
-| r1 | -7.017 |
-| r3at | -24.24 |
-| r3ab | 29.01 |
-| r3bt | 22.14 |
-| r3bb | -35.27 |
-| r4t | -0.1038 |
-| r4b | 15.28 |
-| divider | -15.53 |
-| comp | 2.604 |
+| pnp_eight | 12.53 |
+| r1 | -6.946 |
+| r3at | -24.26 |
+| r3ab | 28.95 |
+| r3bt | 22.09 |
+| r3bb | -35.26 |
+| r4t | -0.1125 |
+| r4b | 15.24 |
+| divider | -15.61 |
+| comp | 2.635 |
 
 ## Slow-ramp check
 
@@ -143,9 +143,9 @@ Command: `signoff sim signoff/nectar.toml mismatch_spread_slow --corner tt --sch
 
 | seed | spread vfall_mv | slow vfall_mv | slow less spread (mV) | spread vref_mv | slow vref_mv |
 |---|---|---|---|---|---|
-| 1 | -16.251 | -15.313 | +0.938 | 796.860 | 796.860 |
-| 2 | 5.627 | 6.538 | +0.911 | 808.859 | 808.859 |
-| 3 | -17.801 | -16.848 | +0.953 | 797.034 | 797.034 |
+| 1 | -18.243 | -17.900 | +0.343 | 796.855 | 796.855 |
+| 2 | 2.475 | 3.004 | +0.529 | 808.856 | 808.856 |
+| 3 | -20.846 | -20.484 | +0.362 | 797.049 | 797.049 |
 
 ## Failed runs
 
