@@ -25,7 +25,7 @@ First review
      - Serious
      - The OTA drives a PMOS stage that feeds an NMOS mirror into the diode-connected PMOS
        master. The OTA senses taps at three quarters of V_BE to lower its tail node.
-       The reference holds within 1% down to 1.32 V at ss_cold, 1.24 V at tt and 1.18 V
+       The reference holds within 1% down to 1.32 V at ss_cold, 1.24 V at tt and 1.17 V
        at ff_hot.
      - ``bg_supply`` at the three corners (lowest rail with Vref within 1% and 1 mV).
    * - R2
@@ -39,11 +39,12 @@ First review
      - A crude BGOK trip lands above the threshold at ss, -40 C and below the bandgap's
        minimum supply at ff, 85 C.
      - Serious
-     - BGOK is the AND of the ratio test, the driver-limit sense and a headroom replica of
-       the driver path, then a delay of about 100 us run by an always-on bias. It falls
-       0.02 to 0.13 V of rail before Vref moves by 1%, and NRST stays below 10% of VDD
-       below 1.45 V on a 0.4 V/ms triangle from 1.0 to 1.98 to 0.9 V at every corner.
-       The triangle is faster than the 10 ms one of the review.
+     - BGOK is the AND of the ratio test, the driver-limit sense and the rail sense's RAILOK
+       (a headroom replica of the PMOS master, which replaced the first cut's replica of the
+       driver path), then a delay of about 100 us run by an always-on bias. It falls 0.02 to
+       0.11 V of rail before Vref moves by 1%, and NRST stays below 10% of VDD below 1.45 V
+       on a 0.4 V/ms triangle from 1.0 to 1.98 to 0.9 V at every corner. The triangle is
+       faster than the 10 ms one of the review.
      - ``bg_supply`` at the three corners (BGOK rise and fall beside the 1% point, NRST
        below 1.45 V on the rise and fall).
    * - R4
@@ -51,16 +52,17 @@ First review
      - Serious
      - Pair at 300 um2 each, loads at 400 um2. The OTA input error is 0.57 mV sigma at the
        taps. The mirror legs, moved to L = 20 um after the first mismatch run gave a 2.1%
-       sigma of the threshold, now dominate. The untrimmed threshold less 1550 mV spans
-       -51.5 to 50.6 mV at mean minus and plus three sigma, against 62 mV. The Python error budget is not built.
-     - ``spread`` (30 samples at tt, prints the OTA input error). The budget is on the
-       pending list.
+       sigma of the threshold, share the largest terms with the OTA. The untrimmed threshold
+       less 1550 mV spans -45.8 to 47.8 mV at mean minus and plus three sigma, against 62 mV.
+       The error budget gives 56.2 mV from the block sigmas, and doc/error-budget.md says why
+       the two differ.
+     - ``spread`` (30 samples at tt, prints the OTA input error); ``make budget``.
    * - R5
      - Transmission gates at a 0.8 V tap conduct only in subthreshold at ss, -40 C.
      - Serious
-     - Binary trim segments at the bottom of the ladder on NMOS switches. The tap time
-       constant is 0.34 us at 1.62 V and 0.37 us at 1.45 V at ss_cold, and the brown-out
-       response is 1.29 us against 5 us.
+     - Binary trim segments at the bottom of the ladder on NMOS switches. With the ladder at
+       4.5 MOhm the tap time constant is 1.0 us at 1.62 V and 1.15 us at 1.45 V at ss_cold,
+       and the brown-out response is 2.30 us against 5 us.
      - ``step`` at ss_cold, ``block_divider`` at the three corners.
    * - R6
      - Start-up released at a fixed VA level fails, because the resistor-only state spans
@@ -80,20 +82,20 @@ First review
    * - R8
      - With equal taps the steps run 4.5 to 5.5 mV and the range is short.
      - Serious only with R4 unfixed
-     - Steps of 3.5 to 5.6 mV, monotonic, over a range of 1477 to 1620 mV at tt. Switch
-       on-resistance is about u/120.
+     - Steps of 3.7 to 5.4 mV, monotonic, over a range of 1483 to 1623 mV at tt. Switch
+       on-resistance is under a hundredth of the unit segment.
      - ``steps`` at tt. The model's trim-yield run is on the pending list with the model.
    * - R9
      - Bottom hysteresis segments moved the falling threshold with HYST.
      - Minor
      - Hysteresis segments at the top, shorted while OK is high. The falling threshold
-       moves 0.23 mV between HYST = 0, 1 and 3 at tt.
+       moves 0.1 mV between HYST = 0, 1 and 3 at tt.
      - ``review_hysteresis`` at tt.
    * - R10
      - CPU time of the sign-off run.
      - Note
-     - One whole-circuit slow ramp takes 2 to 4 s. The whole sign-off run takes about
-       1 minute on 8 cores.
+     - One whole-circuit slow ramp takes 3 to 7 s. The whole CI run, both configurations
+       included, takes about 3 minutes on 8 cores.
      - ``.ci/run`` prints each run's time and the CI time.
 
 Second review

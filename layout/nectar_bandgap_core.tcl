@@ -91,6 +91,22 @@ proc pad_bridge {x1 x2 rows} {
     rect m1 [expr {min($x1, $x2) - 0.295}] $low [expr {max($x1, $x2) + 0.295}] $high
 }
 
+# Join units first to last of an array in series, alternating the pad rows
+proc chain {centre count first last rows_first rows_next} {
+    for {set k $first} {$k < $last} {incr k} {
+        set rows [expr {($k - $first) % 2 == 0 ? $rows_first : $rows_next}]
+        pad_bridge [unit_x $centre $count $k] [unit_x $centre $count [expr {$k + 1}]] $rows
+    }
+}
+
+# Tie the first unit of an array to its left ring, and the given last units to its right ring
+proc tie_ends {centre count top bottom left right top_last bottom_last} {
+    pad_tie [unit_x $centre $count 0] $top $left
+    pad_tie [unit_x $centre $count 0] $bottom $left
+    pad_tie [unit_x $centre $count $top_last] $top $right
+    pad_tie [unit_x $centre $count $bottom_last] $bottom $right
+}
+
 proc pad_stub {x rows y} {
     lassign $rows low high
     vwire m1 $x [expr {($low + $high) / 2.0}] $y 0.3
@@ -182,10 +198,7 @@ proc draw {} {
     }
 
     # Tie the R3 dummies and both leg ends to the guard ring
-    pad_tie [unit_x $r3_x $r3_count 0] $r3_top $r3_left
-    pad_tie [unit_x $r3_x $r3_count 0] $r3_bottom $r3_left
-    pad_tie [unit_x $r3_x $r3_count 97] $r3_top $r3_right
-    pad_tie [unit_x $r3_x $r3_count 95] $r3_bottom $r3_right
+    tie_ends $r3_x $r3_count $r3_top $r3_bottom $r3_left $r3_right 97 95
 
     # Bring out VA, VB and the two taps
     set va_x [unit_x $r3_x $r3_count 1]
@@ -200,28 +213,16 @@ proc draw {} {
     via2 $vbt_x [expr {-$half - $level_b}]
 
     # Chain the R4 units at their pads, unit k at position k + 1
-    for {set k 0} {$k < 30} {incr k} {
-        set rows [expr {$k % 2 == 0 ? $r3_top : $r3_bottom}]
-        pad_bridge [unit_x $r4_x $r4_count [expr {$k + 1}]] [unit_x $r4_x $r4_count [expr {$k + 2}]] $rows
-    }
-    pad_tie [unit_x $r4_x $r4_count 0] $r3_top $r4_left
-    pad_tie [unit_x $r4_x $r4_count 0] $r3_bottom $r4_left
-    pad_tie [unit_x $r4_x $r4_count 31] $r3_top $r4_right
-    pad_tie [unit_x $r4_x $r4_count 32] $r3_bottom $r4_right
+    chain $r4_x $r4_count 1 31 $r3_top $r3_bottom
+    tie_ends $r4_x $r4_count $r3_top $r3_bottom $r4_left $r4_right 31 32
     set vref_x [unit_x $r4_x $r4_count 1]
     set vcmp_x [unit_x $r4_x $r4_count 8]
     pad_stub $vref_x $r3_bottom $terminal_y
     pad_stub $vcmp_x $r3_bottom $terminal_y
 
     # Chain R1 from VB up to QE
-    for {set k 0} {$k < 4} {incr k} {
-        set rows [expr {$k % 2 == 0 ? $r1_top : $r1_bottom}]
-        pad_bridge [unit_x $r1_x $r1_count [expr {$k + 1}]] [unit_x $r1_x $r1_count [expr {$k + 2}]] $rows
-    }
-    pad_tie [unit_x $r1_x $r1_count 0] $r1_top $r1_left
-    pad_tie [unit_x $r1_x $r1_count 0] $r1_bottom $r1_left
-    pad_tie [unit_x $r1_x $r1_count 6] $r1_top $r1_right
-    pad_tie [unit_x $r1_x $r1_count 6] $r1_bottom $r1_right
+    chain $r1_x $r1_count 1 5 $r1_top $r1_bottom
+    tie_ends $r1_x $r1_count $r1_top $r1_bottom $r1_left $r1_right 6 6
     set r1_vb_x [unit_x $r1_x $r1_count 1]
     set qe_x [unit_x $r1_x $r1_count 5]
     set qe_top [expr {$short_half + $level_a}]

@@ -60,6 +60,8 @@ Fix: BGOK also needs HOK, from a replica of the driver path that starves 0.02 to
 rail before Vref moves by 1%. A first sense, an LVT device between the OTA output and its
 tail, tripped at 1.10 V at ff_hot and at 1.59 V at ss_cold, because its threshold falls with
 temperature while the margin it reads rises, so it was replaced.
+HOK was later replaced by the rail sense's RAILOK, a replica of the PMOS master on the always-on
+bias, because HOK's sink ran on the bandgap's own bias and left HOK high once the rail fell fast.
 
 ## Untrimmed spread of 2.1% sigma
 Seen in the first 30-sample spread run at tt: the falling threshold had a 32.8 mV sigma against
