@@ -147,24 +147,23 @@ gmin at nearly every point and takes minutes a sample.
 
 | Bench | Figures | Time at tt (s) |
 |---|---|---|
-| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 5.5 |
-| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 5 to 7 a temperature |
-| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 3 a sample |
-| steps | falling threshold of every code, largest step, monotonic | 29 |
-| por | NRST share of VDD on 100 us and 1 us ramps, with TRIMOK low, and after losses to 0 V for 50 us and to 0.5 V for 20 us; the window runs from 0.9 V to the part's own rising threshold, and 20 us past the return after a loss | 68 |
-| dips | NRST share and time to assert on six 1 us dips and one 8 V/ms fall, seven whole monitors in one run | 121 |
-| step | brown-out response (run at ss_cold only) | 9.2 at ss_cold |
-| iq | supply current, no figure unless NRST is released | 1.7 |
-| ripple | lowest NRST share of VDD under ripple | 14 |
-| bg_loop | bandgap phase margin | 1.4 |
-| bg_start | Vref after fast and slow ramps, both printed | 4.4 |
-| block_railsense | rail sense trip on a falling DC sweep | 1.2 |
+| func | falling threshold at default codes, and a fail if NRST rises again before 0.9 V | 3.3 |
+| trim | trimmed falling and rising thresholds and hysteresis, at -40, 27 and 85 C | 4.6 to 7 a temperature |
+| spread | untrimmed threshold less 1550 mV, OTA input error, one mismatch sample | about 2 a sample |
+| steps | falling threshold of every code, largest step, monotonic | 20 |
+| por | NRST share of VDD on 100 us and 1 us ramps, with TRIMOK low, and after losses to 0 V for 50 us and to 0.5 V for 20 us; the window runs from 0.9 V to the part's own rising threshold, and 20 us past the return after a loss | 64 |
+| dips | NRST share and time to assert on six 1 us dips and one 8 V/ms fall, seven whole monitors in one run | 120 |
+| step | brown-out response (run at ss_cold only) | 6.4 at ss_cold |
+| iq | supply current, no figure unless NRST is released | 1.1 |
+| ripple | lowest NRST share of VDD under ripple | 9.3 |
+| bg_loop | bandgap phase margin | 0.6 |
+| bg_start | Vref after fast and slow ramps, both printed | 3.7 |
+| block_railsense | rail sense trip on a falling DC sweep | 1.1 |
 
 The times are wall seconds of one ngspice thread each, printed by `.ci/run` on a clean clone
-with an empty HOME on 2026-12-25, while the block mismatch runs used two other cores. The dips
-and por runs hold seven and five whole monitors each, about 17 s a monitor. All runs of that
-sign-off took 1230 s of CPU time together, and the whole CI run, set-up, layout and pytest
-included, took 180 s of wall time on 8 cores.
+with an empty HOME on 2026-12-25. The dips and por runs hold seven and five whole monitors each,
+about 17 s a monitor. All runs of that sign-off took 1060 s of CPU time together, and the whole
+CI run, set-up, layout and pytest included, took 172 s of wall time on 8 cores.
 
 ## Documents
 
