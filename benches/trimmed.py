@@ -114,6 +114,13 @@ def bench_trim():
     print(f"hyst_mv = {vrise - vfall:.2f}")
 
 
+def window(name, suffix, rise, end):
+    # Largest NRST share of the rail from the given rise of VDD through 0.9 V to the end
+    return "\n".join([f"meas tran {name}_from when v(vdd{suffix})=0.9 rise={rise}",
+                      f"let {name}_share = v(nrst{suffix})/v(vdd{suffix})",
+                      f"meas tran {name}_max max {name}_share from={name}_from to={end}"])
+
+
 def bench_por():
     code = trim_code()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -122,42 +129,29 @@ def bench_por():
 
     # Ramp 0 to the rail in 100 us and in 1 us, once with TRIMOK held low, and two power
     # losses after a settled start: to 0 V for 50 us and to 0.5 V for 20 us, each back in 1 us
-    lost = f"PWL(0 0 100u {vdd} 400u {vdd} 401u 0 451u 0 452u {vdd})"
-    dipped = f"PWL(0 0 100u {vdd} 400u {vdd} 401u 0.5 421u 0.5 422u {vdd})"
-    circuit = "\n".join([
-        f"Vslow SLOW 0 PWL(0 0 100u {vdd})", monitor("SLOW", code, suffix="s"),
-        f"Vfast FAST 0 PWL(0 0 1u {vdd})", monitor("FAST", code, suffix="f"),
-        f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h"),
-        f"Vlost LOST 0 {lost}", monitor("LOST", code, suffix="l"),
-        f"Vdip DIP 0 {dipped}", monitor("DIP", code, suffix="d")])
+    losses = {"lost": ("l", 0, 451), "dip": ("d", 0.5, 421)}
+    circuit = [f"Vslow SLOW 0 PWL(0 0 100u {vdd})", monitor("SLOW", code, suffix="s"),
+               f"Vfast FAST 0 PWL(0 0 1u {vdd})", monitor("FAST", code, suffix="f"),
+               f"Vheld HELD 0 PWL(0 0 100u {vdd})", monitor("HELD", code, trimok="ground", suffix="h")]
+    for name, (suffix, low, back) in losses.items():
+        rail = name.upper()
+        circuit.append(f"V{name} {rail} 0 PWL(0 0 100u {vdd} 400u {vdd} 401u {low:g} {back}u {low:g} {back + 1}u {vdd})")
+        circuit.append(monitor(rail, code, suffix=suffix))
 
     # Windows run from VDD = 0.9 V to the part's own rising threshold. After a power loss
     # they run on for 20 us, which only a restarted BGOK delay holds.
-    control = f"""save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth) v(vddl) v(nrstl) v(vddd) v(nrstd)
-tran 0.1u 600u
-meas tran slow_from when v(vdds)=0.9 rise=1
-meas tran slow_to when v(vdds)={vrise:.4f} rise=1
-let slow_share = v(nrsts)/v(vdds)
-meas tran slow_max max slow_share from=slow_from to=slow_to
-meas tran fast_from when v(vddf)=0.9 rise=1
-meas tran fast_to when v(vddf)={vrise:.4f} rise=1
-let fast_share = v(nrstf)/v(vddf)
-meas tran fast_max max fast_share from=fast_from to=fast_to
-meas tran held_from when v(vddh)=0.9 rise=1
-let held_share = v(nrsth)/v(vddh)
-meas tran held_max max held_share from=held_from to=600u
-meas tran lost_released find v(nrstl) at=399u
-meas tran lost_from when v(vddl)=0.9 rise=2
-let lost_share = v(nrstl)/v(vddl)
-meas tran lost_max max lost_share from=lost_from to=471u
-meas tran lost_release when v(nrstl)={vdd / 2:.4f} rise=2
-meas tran dip_released find v(nrstd) at=399u
-meas tran dip_from when v(vddd)=0.9 rise=2
-let dip_share = v(nrstd)/v(vddd)
-meas tran dip_max max dip_share from=dip_from to=441u
-meas tran dip_release when v(nrstd)={vdd / 2:.4f} rise=2"""
-    figures = simulate("ramps", circuit, control)
-    for name in ("lost", "dip"):
+    control = ["save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth) v(vddl) v(nrstl) v(vddd) v(nrstd)",
+               "tran 0.1u 600u"]
+    for name, suffix in (("slow", "s"), ("fast", "f")):
+        control.append(f"meas tran {name}_to when v(vdd{suffix})={vrise:.4f} rise=1")
+        control.append(window(name, suffix, 1, f"{name}_to"))
+    control.append(window("held", "h", 1, "600u"))
+    for name, (suffix, _, back) in losses.items():
+        control.append(f"meas tran {name}_released find v(nrst{suffix}) at=399u")
+        control.append(window(name, suffix, 2, f"{back + 20}u"))
+        control.append(f"meas tran {name}_release when v(nrst{suffix})={vdd / 2:.4f} rise=2")
+    figures = simulate("ramps", "\n".join(circuit), "\n".join(control))
+    for name in losses:
         if figures[f"{name}_released"] < 0.9 * vdd:
             raise BenchError(f"NRST was not released before the {name} power loss ({figures[name + '_released']:.3f} V)")
 
@@ -165,10 +159,10 @@ meas tran dip_release when v(nrstd)={vdd / 2:.4f} rise=2"""
     print(f"slow_pct = {100 * figures['slow_max']:.3f}")
     print(f"fast_pct = {100 * figures['fast_max']:.3f}")
     print(f"trimok_low_pct = {100 * figures['held_max']:.3f}")
-    print(f"lost_pct = {100 * figures['lost_max']:.3f}")
-    print(f"dip_pct = {100 * figures['dip_max']:.3f}")
-    print(f"lost_release_us = {1e6 * (figures['lost_release'] - 451e-6):.1f}")
-    print(f"dip_release_us = {1e6 * (figures['dip_release'] - 421e-6):.1f}")
+    for name in losses:
+        print(f"{name}_pct = {100 * figures[name + '_max']:.3f}")
+    for name, (_, _, back) in losses.items():
+        print(f"{name}_release_us = {1e6 * figures[name + '_release'] - back:.1f}")
     print(f"nrst_max_pct = {100 * worst:.3f}")
 
 

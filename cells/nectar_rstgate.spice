@@ -31,7 +31,8 @@ XMNC S2 TRIMOK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * output driver, NOR of G and LOWRAIL
 * LVT pull-downs so NRST is held from a 0.9 V rail at ss -40 C
-* L=1 keeps their leakage at ff 85 C low while NRST is released
+* L=1 keeps XMNO's leakage at ff 85 C low while NRST is released. XMNL is wider and shorter,
+* so it empties the 1 pF load before the rail is back at 0.9 V after a power loss.
 * LOWRAIL comes from the rail sense, which needs no bandgap current, so on a fast fall
 * below the chain's headroom it cuts the pull-up and asserts NRST even when G is stuck low.
 XMNO NRST G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
