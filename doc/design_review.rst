@@ -209,7 +209,7 @@ schematic netlists, for cases that no locked row runs.
      - Serious
      - The cross pair is now 10% narrower than the diodes (W = 9 and 10, L = 2), so the load
        stays short of latching. Its input hysteresis is 0.56 mV with 0.14 mV sigma (16-sample
-       block run), and the divider sets the total: 20.4 to 22.0 mV over 20 samples and three
+       block run outside the project, schematic, not kept), and the divider sets the total: 20.4 to 22.0 mV over 20 samples and three
        temperatures at tt, and 20.6 to 21.3 mV at the three corners.
      - Sampled rows trimmed_hysteresis_mismatch and trimmed_rise_mismatch.
    * - S5

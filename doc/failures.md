@@ -115,8 +115,9 @@ Fix: loads of W = 10, L = 2 with a cross pair 10% narrower. The decision now tak
 after the crossing, and the hysteresis spread stays small.
 
 ## Reference sagged 3% on an 8 V/ms fall
-Seen in the dips bench at every corner: on a fall to 1.0 V in 100 us, Vref fell from 808 to 782 mV,
-the comparator tripped near 1.48 V and NRST was asserted 6 to 8 us after the rail passed 1.53 V.
+Seen in the dips bench at every corner: on a fall to 1.0 V in 100 us NRST was asserted 6 to 8 us
+after the rail passed 1.53 V. A deck of the same fall at tt (schematic, not kept) showed Vref falling
+from 808 to 782 mV, so the comparator tripped near 1.48 V.
 The OTA runs on 40 nA, and its output node carried about 0.18 pF more to VSS than its diode node.
 A falling rail drew that difference out of the output, which the OTA could only supply with 2.3 mV
 of input error, ten times larger at Vref.
