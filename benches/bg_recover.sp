@@ -5,8 +5,8 @@ Vdd RAIL 0 PWL(0 0 10u {vdd})
 Rrail RAIL VDD 10
 
 * monitor blocks as in nectar_top, with the driver gate reachable
-Xbandgap VDD 0 PG OUT OUT NDG VAT VREF VCMP IBN STB WB nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xbandgap VDD 0 PG OUT OUT NDG VAT VBT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Xdivider VDD 0 OK 0 VDD 0 0 0 0 VDD VTAP nectar_divider
 Xcomp VDD 0 VTAP VCMP IBN CMPO nectar_comp

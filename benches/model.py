@@ -30,8 +30,8 @@ TRIANGLE_US = 300.0
 # Bias and gate runs share one deck with the comparator, as the monitor wires them
 BLOCKS = """Vrail RAIL 0 PWL(0 0 100u {line} 250u {line} 270u {vdd} 1000u {vdd} 1500u 0.9)
 Rrail RAIL VDD 10
-Xbandgap VDD 0 PG OUT OUT NDG VAT VREF VCMP IBN STB WB nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xbandgap VDD 0 PG OUT OUT NDG VAT VBT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Xcomp VDD 0 VTAP VCMP IBN CMPO nectar_comp
 Xschmitt VDD 0 CMPO OK nectar_schmitt

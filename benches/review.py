@@ -61,8 +61,8 @@ def release_point():
     # between it and the pnp-off state.
     vdd = float(os.environ["SIGNOFF_VDD"])
     circuit = f"""Vrail VDD 0 {vdd}
-Xbandgap VDD 0 PG OUT DRV NDG VAT VREF VCMP IBN STB WB nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xbandgap VDD 0 PG OUT DRV NDG VAT VBT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Cload VCMP 0 50f
 Vdrive DRV 0 PWL(0 0.3 2m {vdd})"""

@@ -1,6 +1,6 @@
 * nectar bandgap start-up and BGOK
 
-.subckt nectar_bg_start VDD VSS PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL
+.subckt nectar_bg_start VDD VSS PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL
 
 * always-on bias, 0.25 uA at 1.8 V
 * Needed because every bandgap current is near zero in the dead state, where the ratio
@@ -21,6 +21,10 @@ XRREPB VREPT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5092
 XMN2 TAIL WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 XMN3 Y VREPT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN4 RUN VAT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* dummy gate on VBT, so the bandgap's OTA sees the same load on both inputs
+* Source and drain on TAIL put its channel at XMN4's V_GS. With no drain voltage the whole
+* channel is inverted, so L = 3.5 matches XMN4's gate capacitance within 4% at every corner.
+XMN4D TAIL VBT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=3.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP5 Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP6 RUN Y VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCRUN RUN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5

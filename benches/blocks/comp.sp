@@ -6,8 +6,8 @@ RSUP SUP VDD 10
 VIDD VDD VDDCMP 0
 
 * bias from the bandgap's own IBN leg, with its start-up and rail sense, as in the monitor
-Xbandgap VDD 0 PG OUT OUT NDG VAT VREF BGCMP IBN STB WB nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xbandgap VDD 0 PG OUT OUT NDG VAT VBT VREF BGCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 
 * drive VCMP and the tap through their source impedances

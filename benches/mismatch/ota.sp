@@ -5,8 +5,8 @@ Vrail RAIL 0 PWL(0 0 200u {vdd})
 Rrail RAIL VDD 10
 
 * run the bandgap with its start-up, VCMP loaded like the comparator gate
-Xbandgap VDD 0 PG OUT OUT NDG VAT VREF VCMP IBN STB WB nectar_bandgap
-Xstart VDD 0 PG OUT NDG VAT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
+Xbandgap VDD 0 PG OUT OUT NDG VAT VBT VREF VCMP IBN STB WB nectar_bandgap
+Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Cvcmp VCMP 0 50f
 
