@@ -108,7 +108,15 @@ XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMP17 D1 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN18 D1 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMP19 BGOK D1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN20 BGOK D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN20 BGOK D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BGOK held low below 0.9 V
+* Below the PMOS threshold D1 charged too slowly through XMP17, so XMP19 leaked BGOK up to
+* the rail at 0.35 to 0.7 V. The MIM takes D1 along with the rail, and the LVT pull-down
+* holds BGOK from a 0.3 V rail, as XMNO holds NRST. The MIM on BGOK keeps its coupling to
+* the rail through the PMOS gates under a tenth on a 1 us ramp.
+XCD1 VDD D1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCBG BGOK VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire loads
 CWREP VREP VSS 10f
