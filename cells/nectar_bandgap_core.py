@@ -24,7 +24,8 @@ HEADER = """\
 
 BRANCHES = """
 * branch resistors, one width
-* R3 sets V_BE/R3 = 0.29 uA at 27 C; R3/R1 = 9.9 puts the peak of the temperature curve near 22 C
+* R3 sets V_BE/R3 = 0.29 uA at 27 C. R1 is five of the same units (R3/R1 = 9.6), which puts
+* the trimmed threshold at -40 and 85 C within 1 mV of each other.
 * The OTA senses taps at three quarters of V_BE, which moves its tail node down by
 * 0.2 V. The reference holds within 1% down to 1.32 V at ss_cold (bg_supply bench).
 * Every resistor is a chain of units, as in the layout, so that the ratios are unit counts.

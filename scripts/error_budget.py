@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from nectar.budget import (DRIFT_C, BudgetError, bandgap_check, format_budget, format_drift, gain_check,  # noqa: E402
                            load_runs, seed_set, sigma_interval, trimmed_drift, untrimmed_budget)
-from nectar.trim import TARGET_MV  # noqa: E402
+from nectar.trim import THRESHOLD_MV  # noqa: E402
 
 PAGE = ROOT / "doc" / "error-budget.md"
 SPREAD_SAMPLES = 30
@@ -97,7 +97,7 @@ def write_page(runs, budget, spread, second, gains_rows, drifts, date):
     lines += table(["term", "block sigma", "gain", "sigma at the rail (mV)", "share"], rows)
     lines += ["",
               f"The budget gives a 3-sigma spread of {budget.three_sigma_mv:.1f} mV, or "
-              f"{budget.three_sigma_pct:.2f}% of {TARGET_MV:g} mV, against the specification's limit of "
+              f"{budget.three_sigma_pct:.2f}% of {THRESHOLD_MV:g} mV, against the specification's limit of "
               f"{SPREAD_LIMIT_PCT:g}% and its stretch goal of {SPREAD_STRETCH_PCT:g}%. The largest term is the "
               f"{budget.largest.label}.", "",
               "A mirror leg's sigma is taken from the two leg ratios of the mirror run, each of which holds two "
@@ -121,13 +121,13 @@ def write_page(runs, budget, spread, second, gains_rows, drifts, date):
         lines += ["The sign-off's own reading of the first run (mean plus 3 sigma):", ""]
         lines += [f"    {line}" for line in verdicts] + [""]
     lines += table(["", "sigma (mV)", "3 sigma (mV)", "3 sigma (% of 1550 mV)"], [
-        [name, f"{sigma:.2f}", f"{3 * sigma:.2f}", f"{100 * 3 * sigma / TARGET_MV:.2f}"] for name, sigma in (
+        [name, f"{sigma:.2f}", f"{3 * sigma:.2f}", f"{100 * 3 * sigma / THRESHOLD_MV:.2f}"] for name, sigma in (
             ("budget", budget.sigma_mv),
             ("budget, with the covariances of the block runs' seeds", seeds.sigma_mv),
             (f"spread run, {fixed['count']} samples, fixed seeds", fixed["sigma"]),
             (f"spread run, {other['count']} samples, second draw", other["sigma"]))])
     lines += ["",
-              f"The run's mean is {fixed['mean']:+.2f} mV from {TARGET_MV:g} mV (second draw "
+              f"The run's mean is {fixed['mean']:+.2f} mV from {THRESHOLD_MV:g} mV (second draw "
               f"{other['mean']:+.2f} mV). "
               + comparison_text(budget, fixed, other, seeds, same_parts, bandgap_check(runs, budget)), ""]
     for run in (spread, second):

@@ -24,16 +24,18 @@ DIVIDER = Divider(bottom_base_ohm=1.107e6, bottom_step_ohm=3.6e3, top_ohm=1.839e
 #   ratio(5)  = 1.2006e6 / 3.0396e6 = 0.394986    ratio(25) = 1.1286e6 / 2.9676e6 = 0.380307
 #   ratio(6)  = 1.1970e6 / 3.0360e6 = 0.394269    ratio(26) = 1.1250e6 / 2.9640e6 = 0.379555
 #   ratio(7)  = 1.1934e6 / 3.0324e6 = 0.393550    ratio(27) = 1.1214e6 / 2.9604e6 = 0.378800
+#   ratio(8)  = 1.1898e6 / 3.0288e6 = 0.392829    ratio(28) = 1.1178e6 / 2.9568e6 = 0.378044
+#   ratio(9)  = 1.1862e6 / 3.0252e6 = 0.392106    ratio(17) = 1.1574e6 / 2.9964e6 = 0.386263
 #   ratio(30) = 1.1106e6 / 2.9496e6 = 0.376526    ratio(31) = 1.1070e6 / 2.9460e6 = 0.375764
 # V(c) = V(16) * 0.387 / ratio(c); one step is about 2.6 to 3.1 mV, so codes 0..31 span
-# about -2.9 % .. +3.0 % of the untrimmed threshold.
+# about -2.9 % .. +3.0 % of the untrimmed threshold. The target is 1553 mV.
 KNOWN = [
-    # 1550 mV: code 16 hits the target exactly
-    (1550.0, 16),
-    # 1520 mV: V(25) = 1546.75, V(26) = 1549.82, V(27) = 1552.90 -> 26 (a low part needs a higher code)
-    (1520.0, 26),
-    # 1580 mV: V(5) = 1548.05, V(6) = 1550.87, V(7) = 1553.70 -> 6 (a high part needs a lower code)
-    (1580.0, 6),
+    # 1550 mV: V(16) = 1550.00, V(17) = 1552.96, V(18) = 1555.93 -> 17
+    (1550.0, 17),
+    # 1520 mV: V(26) = 1549.82, V(27) = 1552.90, V(28) = 1556.01 -> 27 (a low part needs a higher code)
+    (1520.0, 27),
+    # 1580 mV: V(6) = 1550.87, V(7) = 1553.70, V(8) = 1556.56 -> 7 (a high part needs a lower code)
+    (1580.0, 7),
 ]
 
 
@@ -69,7 +71,7 @@ def test_known_codes(tmp_path, vfall_mv, code):
 
 
 def test_out_of_range_low_part(tmp_path):
-    # 1500 mV: V(30) = 1541.73, V(31) = 1544.85, reach 1544.85 + 3.13 = 1547.98 < 1550
+    # 1500 mV: V(30) = 1541.73, V(31) = 1544.85, reach 1544.85 + 3.13 = 1547.98 < 1553
     ramp = write_csv(tmp_path / "ramp.csv", *synthetic_ramp(1.500))
     print("untrimmed 1500 mV is out of trim range")
     with pytest.raises(TrimRangeError, match="out of trim range"):
@@ -80,19 +82,19 @@ def test_out_of_range_low_part(tmp_path):
 
 def test_other_divider_changes_code():
     # u doubled: ratio(16) = 1.215e6 / 3.054e6 = 0.397839, ratio(21) = 1.179e6 / 3.018e6 = 0.390656,
-    # ratio(22) = 1.1718e6 / 3.0108e6 = 0.389199; V(21) = 1547.95, V(22) = 1553.74 -> 21
-    assert choose_code(1520.0, Divider(bottom_base_ohm=1.107e6, bottom_step_ohm=7.2e3, top_ohm=1.839e6)) == 21
+    # ratio(22) = 1.1718e6 / 3.0108e6 = 0.389199; V(21) = 1547.95, V(22) = 1553.74 -> 22
+    assert choose_code(1520.0, Divider(bottom_base_ohm=1.107e6, bottom_step_ohm=7.2e3, top_ohm=1.839e6)) == 22
 
 
 def test_case_files():
     # trim_ramp.csv: +0.625 V at 1.55 V, -0.625 V at 1.50 V -> crossing halfway, 1525 mV;
-    # V(24) = 1525 * 0.387 / (1.1322 / 2.9712) = 1548.78, V(25) = 1551.84 -> 24
+    # V(25) = 1525 * 0.387 / 0.380307 = 1551.84, V(26) = 1554.91 -> 25
     assert falling_threshold_mv(CASES / "trim_ramp.csv") == pytest.approx(1525.0, abs=1e-9)
-    assert trim(CASES / "trim_ramp.csv", DIVIDER, report=quiet) == 24
+    assert trim(CASES / "trim_ramp.csv", DIVIDER, report=quiet) == 25
     # trim_ramp_ngspice.txt: +0.70 V at 1.60 V, -0.70 V at 1.55 V -> 1575 mV;
-    # V(7) = 1548.79, V(8) = 1551.63 -> 7
+    # V(8) = 1575 * 0.387 / 0.392829 = 1551.63, V(9) = 1554.49 -> 8
     assert falling_threshold_mv(CASES / "trim_ramp_ngspice.txt") == pytest.approx(1575.0, abs=1e-9)
-    assert trim(CASES / "trim_ramp_ngspice.txt", DIVIDER, report=quiet) == 7
+    assert trim(CASES / "trim_ramp_ngspice.txt", DIVIDER, report=quiet) == 8
 
 
 def test_nearest_code_order_and_tie():
@@ -125,13 +127,13 @@ def test_choose_code_both_sides_and_tie():
 
 
 def test_falling_edge_after_rising_edge(tmp_path):
-    # NRST rises at VDD = 1.70 V and falls at 1.52 V: the falling edge gives code 26;
+    # NRST rises at VDD = 1.70 V and falls at 1.52 V: the falling edge gives code 27;
     # a later pulse between 1.20 and 1.15 V makes a second falling edge, which is not taken
     vdd, nrst = synthetic_ramp(1.520, rise_at=1.70)
     nrst = np.where((vdd < 1.20) & (vdd > 1.15), vdd, nrst)
     ramp = write_csv(tmp_path / "ramp.csv", vdd, nrst)
     assert falling_threshold_mv(ramp) == pytest.approx(1520.0, abs=0.01)
-    assert trim(ramp, DIVIDER, report=quiet) == 26
+    assert trim(ramp, DIVIDER, report=quiet) == 27
 
 
 def test_rise_then_fall_ramp(tmp_path):
@@ -232,9 +234,9 @@ def test_command_lines(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "vfall_mv = 1525.000"
 
     # As a module: progress, then the figures, then the code; the code file holds the code.
-    # The command uses the circuit divider: ratio(16) = 0.386066, ratio(21) = 0.380294,
-    # ratio(22) = 0.379126, so V(21) = 1548.15 and V(22) = 1552.91 mV from 1525 mV at
-    # code 16, and code 21 is nearest.
+    # The command uses the circuit divider: ratio(16) = 0.386066, ratio(22) = 0.379126,
+    # ratio(23) = 0.377951, so V(22) = 1552.91 and V(23) = 1557.74 mV from 1525 mV at
+    # code 16, and code 22 is nearest to 1553 mV.
     output = tmp_path / "code.txt"
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
     result = subprocess.run(
@@ -244,8 +246,8 @@ def test_command_lines(tmp_path, capsys):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.strip().splitlines()
     assert lines[0].startswith("reading ")
-    assert lines[-2:] == ["vfall_untrimmed_mv = 1525.000", "code = 21"]
-    assert output.read_text() == "21\n"
+    assert lines[-2:] == ["vfall_untrimmed_mv = 1525.000", "code = 22"]
+    assert output.read_text() == "22\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["code.txt"]
 
 

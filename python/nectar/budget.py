@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from nectar.trim import TARGET_MV
+from nectar.trim import THRESHOLD_MV
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -309,7 +309,7 @@ class Budget:
 
     @property
     def three_sigma_pct(self):
-        return 100 * self.three_sigma_mv / TARGET_MV
+        return 100 * self.three_sigma_mv / THRESHOLD_MV
 
     @property
     def shares(self):
@@ -485,7 +485,7 @@ def trimmed_drift(runs, temp):
         return residue(gains_now[key], gains_ref[key], scale, sigmas_now[key], sigmas_ref[key], changes[key])
 
     # Nominal shifts: the bandgap curve, the divider ratio and the comparator trip
-    target = TARGET_MV / (1000 * reference.threshold)
+    target = THRESHOLD_MV / (1000 * reference.threshold)
     bandgap = 1000 * target * (reference.beta * (now.vref - reference.vref)) / now.tap_ratio
     ratio = 1000 * target * reference.beta * reference.vref * (1 / now.tap_ratio - 1 / reference.tap_ratio)
     trip = 1000 * target * (now.trip - reference.trip) / now.tap_ratio

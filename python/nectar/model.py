@@ -8,7 +8,7 @@ import numpy as np
 from nectar.budget import BOLTZMANN, CHARGE, ZERO_CELSIUS, load_runs
 from nectar.divider import CODES, DEFAULT_CODE, Divider
 from nectar.spice import RunError, run_deck
-from nectar.trim import TARGET_MV, TrimRangeError, choose_code
+from nectar.trim import THRESHOLD_MV, TrimRangeError, choose_code
 
 SOURCE = Path(__file__).resolve().parents[2] / "model" / "nectar.va"
 REFERENCE_C = 27.0
@@ -307,7 +307,7 @@ def worst_errors(trimmed_mv):
     # Largest distance of each part from the target over temperature; a threshold outside the
     # run's window reads NaN and counts as infinitely far
     trimmed_mv = np.atleast_2d(np.asarray(trimmed_mv, dtype=float))
-    return np.where(np.isfinite(trimmed_mv), np.abs(trimmed_mv - TARGET_MV), np.inf).max(axis=0)
+    return np.where(np.isfinite(trimmed_mv), np.abs(trimmed_mv - THRESHOLD_MV), np.inf).max(axis=0)
 
 
 def judge_parts(codes, trimmed_mv):

@@ -10,7 +10,10 @@ import numpy as np
 from nectar.divider import CODES, DEFAULT_CODE, Divider
 from nectar.ramp import RampError, falling_threshold, read_ramp
 
-TARGET_MV = 1550.0
+THRESHOLD_MV = 1550.0
+# The trimmed threshold bows about 6 mV down from 27 C to either end of -40 to 85 C, so the
+# 27 C target sits half of that above 1550 mV, in the middle of the band
+TARGET_MV = THRESHOLD_MV + 3.0
 # Distances closer than this count as equal, so float rounding cannot break a tie
 TIE_MV = 1e-9
 
