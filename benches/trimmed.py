@@ -105,6 +105,14 @@ def window(name, suffix, rise, end):
                       f"meas tran {name}_max max {name}_share from={name}_from to={end}"])
 
 
+def bgok_window(name, suffix, rise):
+    # Largest BGOK share of the rail while VDD rises from 0.3 to 0.9 V
+    return "\n".join([f"meas tran {name}_bgok_from when v(vdd{suffix})=0.3 rise={rise}",
+                      f"meas tran {name}_bgok_to when v(vdd{suffix})=0.9 rise={rise}",
+                      f"let {name}_bgok_share = v(bgok{suffix})/v(vdd{suffix})",
+                      f"meas tran {name}_bgok max {name}_bgok_share from={name}_bgok_from to={name}_bgok_to"])
+
+
 def bench_por():
     code = trim_code()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -124,8 +132,14 @@ def bench_por():
 
     # Windows run from VDD = 0.9 V to the part's own rising threshold. After a power loss
     # they run on for 20 us, which only a restarted BGOK delay holds.
-    control = ["save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth) v(vddl) v(nrstl) v(vddd) v(nrstd)",
+    control = ["save v(vdds) v(nrsts) v(vddf) v(nrstf) v(vddh) v(nrsth) v(vddl) v(nrstl) v(vddd) v(nrstd)"
+               " v(bgoks) v(bgokf) v(bgokh) v(bgokl)",
                "tran 0.1u 600u"]
+
+    # BGOK from 0.3 to 0.9 V on the three ramps and on the return from 0 V
+    bgok_ramps = {"slow": ("s", 1), "fast": ("f", 1), "held": ("h", 1), "lost": ("l", 2)}
+    for name, (suffix, rise) in bgok_ramps.items():
+        control.append(bgok_window(name, suffix, rise))
     for name, suffix in (("slow", "s"), ("fast", "f")):
         control.append(f"meas tran {name}_to when v(vdd{suffix})={vrise:.4f} rise=1")
         control.append(window(name, suffix, 1, f"{name}_to"))
@@ -148,6 +162,9 @@ def bench_por():
     for name, (_, _, back) in losses.items():
         print(f"{name}_release_us = {1e6 * figures[name + '_release'] - back:.1f}")
     print(f"nrst_max_pct = {100 * worst:.3f}")
+    for name in bgok_ramps:
+        print(f"{name}_bgok_pct = {100 * figures[name + '_bgok']:.3f}")
+    print(f"bgok_low_pct = {100 * max(figures[name + '_bgok'] for name in bgok_ramps):.3f}")
 
 
 def bench_step():

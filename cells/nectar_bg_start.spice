@@ -117,6 +117,9 @@ XMN20 BGOK D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.1
 * the rail through the PMOS gates under a tenth on a 1 us ramp.
 XCD1 VDD D1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCBG BGOK VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* A power loss pushes D1 below ground, so XMN20 left BGOK charged through the loss and
+* it came back at 14% of a 0.35 V rail. LOWRAIL, held up by the catch, empties it.
+XMN33 BGOK LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 CWREP VREP VSS 10f
