@@ -29,14 +29,34 @@ set mim_margin 0.93
 set mim_plate 0.2
 set mim_strip 0.67
 
+# Guard ring side metal of a res_high_po array, from the instance bounds that Magic reports.
+# Those bounds lie 0.055 um outside the drawn shapes.
+set res_ring_metal {0.15 0.38}
+set res_ring_end 0.29
+
+# Input table and output file
+# A Tcl variable set before this script is sourced wins, then the environment.
+if {![info exists units_file]} {
+    set units_file cells/nectar_bandgap_core.units
+    if {[info exists env(NECTAR_CORE_UNITS)]} {
+        set units_file $env(NECTAR_CORE_UNITS)
+    }
+}
+if {![info exists gds_file]} {
+    set gds_file build/layout/nectar_bandgap_core.gds
+    if {[info exists env(NECTAR_CORE_GDS)]} {
+        set gds_file $env(NECTAR_CORE_GDS)
+    }
+}
+
 # Layout settings
-set units_file cells/nectar_bandgap_core.units
 set r3_dummies 2
 set end_dummies 1
 set array_gap 3.0
 set track_pitch 0.75
-set track_order {VB {} VBT VAT {} VA {} {} IBN VREF PGM VAM VBM VREFM PG VDD}
+set track_order {VB {} VBT VAT {} VA {} VCMP IBN VREF PGM VAM VBM VREFM PG VDD}
 set slot_pitch 21.0
+set mirror_unit 20
 set mirror_ring 0.6
 set mirror_order {P A B R R B A P}
 set mim_gap 1.6
@@ -46,6 +66,73 @@ set cc_length 26
 set cf_size 22
 set filter_size 30
 set driver_finger 6
+
+# Ports by cell edge, each on the metal of its lead
+set left_ports {VBT VAT VCMP VREF PG VDD}
+set port_width 0.3
+
+# OTA side columns, offsets from the OTA centre; TAIL runs on both sides
+set ota_columns [dict create TAIL 103.6 X -105.1 OUT 105.1 GATES 106.0 VSS -107.6 IBN 107.6 \
+    PG 109.1 STB 107.1 VBT -110.6 VDD 111.0 VAT -112.1]
+
+# Floor plan, in um
+# The mirror row is centred on the span from x = 0 to mirror_reach right of the OTA centre.
+# Offsets named *_rise lie above their reference and *_drop below it.
+array set plan {
+    left_margin 1.5
+    ota_gap 2.5
+    mirror_reach 112.8
+    jumper_rise {4.08 5.28}
+    track_rise 7.98
+    mirror_clearance 0.85
+    bias_rise 8.0
+    pg_clearance 1.2
+    pair_y 38.5
+    load_y 51.5
+    pair_row 2.0
+    load_row 3.0
+    vss_drop 6.68
+    pnp_rise 2.9
+    pnp_tie {0.5 0.7}
+    qe_drop 2.9
+    ring_tie_rise 1.0
+    tail_bus_drop 9.5
+    ibn_drop 11.0
+    tail_drop 13.5
+    vss_right_drop 17.0
+    diode_offset 12.0
+    balance_offset 4.25
+    balance_drop 12.0
+    switch_offset 11.25
+    hold_offset 9.0
+    switch_drop 6.0
+    gate_line_drop {3.1 2.1}
+    band_clearance 0.6
+    band_drop 1.7
+    band_ties {-100 0 100}
+    driver_offset 16.5
+    driver_rise 11.5
+    drv_lead_rise 1.85
+    ndg_lead_rise 6.2
+    feed_offset 4.0
+    feed_rise 15.0
+    sink_offset 12.0
+    ndg_offset 2.6
+    zero_switch {4.8 5.38}
+    zero_turn 2.5
+    mim_clearance 12.0
+    mim_rise 4.0
+    vdd_bar_rise 1.5
+    cz_offset 1.6
+    cz_rise 1.5
+    cz_drop_offset 5.0
+    cf_clearance 2.0
+    cf_rise 1.5
+    filter_offset 60.0
+    filter_drop 22.0
+    out_lead_drop 6.0
+    label_offset 3.0
+}
 
 proc at {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -101,9 +188,12 @@ proc tag {name layer x y {size 0.3}} {
     label $name c $layer
 }
 
-proc pin {name layer x y {size 0.3}} {
-    tag $name $layer $x $y $size
-    port make
+# Read the current box in um
+proc box_um {} {
+    units microns
+    set values [box values]
+    units default
+    return $values
 }
 
 proc device {name args} {
@@ -114,9 +204,11 @@ proc res_cell {width length count} {
     return [device sky130_fd_pr__res_high_po_[string map {. p} $width] l $length nx $count guard 1 viagl 100 viagr 100]
 }
 
+# Place a cell and return its bounds in um
 proc place {cell x y {orientation 0}} {
     box 0 0 0 0
     getcell $cell $orientation child 0 0 parent [at $x]um [at $y]um
+    return [box_um]
 }
 
 # Read the resistor unit table that the netlist writer reads
@@ -178,10 +270,41 @@ proc pad_half {width} {
     return [expr {$width / 2.0 - $res_pad_inset}]
 }
 
-proc pad_tie {x rows ring width} {
+# Place a resistor array about y = 0 and keep what its ties need
+proc place_array {name cell x count width length} {
+    global arrays
+    set bounds [place $cell $x 0]
+    dict set arrays $name [dict create x $x count $count width $width length $length bounds $bounds]
+}
+
+proc array_get {name key} {
+    global arrays
+    return [dict get $arrays $name $key]
+}
+
+# Return the x of a guard ring side, and stop when a tie from y - half to y + half would
+# miss that side's metal as the generator drew it
+proc ring_side {name side y half} {
+    global res_ring_metal res_ring_end
+    lassign [array_get $name bounds] left bottom right top
+    set x [ring_x [array_get $name x] [array_get $name count] $side [array_get $name width]]
+    lassign $res_ring_metal inner outer
+    set from [expr {$side < 0 ? $left + $inner : $right - $outer}]
+    set to [expr {$side < 0 ? $left + $outer : $right - $inner}]
+    set low [expr {$bottom + $res_ring_end}]
+    set high [expr {$top - $res_ring_end}]
+    if {$x < $from || $x > $to || $y - $half < $low || $y + $half > $high} {
+        error [format "a tie to %s's ring at (%.3f, %.3f) um misses its metal, x %.3f to %.3f and y %.3f to %.3f um" \
+            $name $x $y $from $to $low $high]
+    }
+    return $x
+}
+
+proc pad_tie {name x rows side} {
     global edge
     lassign $rows low high
-    set half [pad_half $width]
+    set half [pad_half [array_get $name width]]
+    set ring [ring_side $name $side [expr {($low + $high) / 2.0}] [expr {($high - $low) / 2.0}]]
     if {$ring < $x} {
         rect m1 [expr {$ring - $edge}] $low [expr {$x + $half}] $high
     } else {
@@ -208,9 +331,11 @@ proc chain {centre count first last rows_first rows_next width} {
     }
 }
 
-proc ring_to_supply {x length supply_y} {
-    global res_body_end
-    set y [expr {-$length / 2.0 + $res_body_end + 1.0}]
+# Tie a ring side to the supply row near the array's own lower end
+proc ring_to_supply {name side supply_y} {
+    global res_body_end plan
+    set y [expr {-[array_get $name length] / 2.0 + $res_body_end + $plan(ring_tie_rise)}]
+    set x [ring_side $name $side $y 0.215]
     via1 $x $y
     vwire m2 $x $y $supply_y
 }
@@ -246,6 +371,12 @@ proc mos_ring_x {x length fingers side} {
     return [expr {$x + $side * ($fingers * ($length + 2 * $strip_offset) / 2.0 + $strip_offset + $ring_side)}]
 }
 
+# Locate the OTA's side columns
+proc column {net {side 1}} {
+    global ota_x ota_columns
+    return [expr {$ota_x + $side * [dict get $ota_columns $net]}]
+}
+
 # Connect to the channel tracks, which are drawn last from end to end of their connections
 proc track_y {net} {
     global track_base track_pitch track_order
@@ -270,15 +401,29 @@ proc riser {net x y} {
     via2 $x [track_y $net]
 }
 
+# Run a port's lead from x out to the left or right cell edge, and label it there
+proc edge_port {name layer side y x {width 0.3}} {
+    global bounds port_width ports
+    lassign $bounds left bottom right top
+    set outside [expr {$side eq "left" ? $left : $right}]
+    set half [expr {$width / 2.0}]
+    rect $layer $x [expr {$y - $half}] $outside [expr {$y + $half}]
+    set inside [expr {$side eq "left" ? $left + $port_width : $right - $port_width}]
+    rect $layer $inside [expr {$y - $port_width / 2.0}] $outside [expr {$y + $port_width / 2.0}]
+    label $name c $layer
+    port make
+    lappend ports [list $name $layer [expr {($inside + $outside) / 2.0}] $y]
+}
+
 proc draw {} {
-    global units units_file r3_dummies end_dummies array_gap edge
+    global units units_file gds_file r3_dummies end_dummies array_gap edge plan
     global track_base track_ends slot_pitch mirror_ring mirror_order
     global res_body_end strip_offset top_contact_shift
     global pnp_step pnp_cell pnp_emitter pnp_cover pnp_contacts
     global mim_shift mim_margin mim_plate mim_strip mim_gap balance_size cf_size driver_finger filter_size
-    global cc_width cc_length
+    global cc_width cc_length arrays ota_x ota_columns bounds ports left_ports mirror_unit
     drc off
-    file mkdir build/layout
+    file mkdir [file dirname $gds_file]
 
     # Read the unit table and check what the drawing assumes of it
     set units [read_units $units_file]
@@ -304,6 +449,8 @@ proc draw {} {
     cellname create nectar_bandgap_core
     load nectar_bandgap_core
     box 0 0 0 0
+    set arrays {}
+    set ports {}
 
     # Size the arrays from the unit table
     set leg [unit R3A count]
@@ -323,7 +470,7 @@ proc draw {} {
     set band_cell [res_cell $wb $lb $band_count]
     set pair_cell [device sky130_fd_pr__nfet_01v8_lvt w 7.5 l 20 nf 10 guard 1 viagl 100 viagr 100]
     set load_cell [device sky130_fd_pr__pfet_01v8 w 10 l 10 nf 10 guard 1 botc 0 viagl 100 viagr 100]
-    set unit_cell [device sky130_fd_pr__pfet_01v8 w 20 l 20 nf 1 guard 0 botc 0]
+    set unit_cell [device sky130_fd_pr__pfet_01v8 w $mirror_unit l $mirror_unit nf 1 guard 0 botc 0]
     set bias_cell [device sky130_fd_pr__pfet_01v8 w 4 l 20 nf 1 guard 0 botc 0]
     set tail_cell [device sky130_fd_pr__nfet_01v8 w 1 l 5 nf 1 guard 1 viagl 100 viagr 100]
     set diode_cell [device sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 1 viagl 100 viagr 100]
@@ -343,30 +490,33 @@ proc draw {} {
     set r3_half [expr {[ring_x 0 $r3_count 1 $w3] + $edge}]
     set r4_half [expr {[ring_x 0 $r4_count 1 $w4] + $edge}]
     set r1_half [expr {[ring_x 0 $r1_count 1 $w1] + $edge}]
-    set r3_x [expr {1.5 + $r3_half}]
+    set r3_x [expr {$plan(left_margin) + $r3_half}]
     set r4_x [expr {$r3_x + $r3_half + $array_gap + $r4_half}]
     set pnp_x [expr {$r4_x + $r4_half + $array_gap}]
     set r1_x [expr {$pnp_x + $pnp_size + $array_gap + $r1_half}]
-    set ota_x [expr {$r1_x + $r1_half + 2.5 + 112.1}]
-    set mirror_x [expr {($ota_x + 112.8) / 2.0}]
+    set ota_x [expr {$r1_x + $r1_half + $plan(ota_gap) - [dict get $ota_columns VAT]}]
+    set mirror_x [expr {($ota_x + $plan(mirror_reach)) / 2.0}]
+    set gap_x [expr {$pnp_x + $pnp_size + $array_gap / 2.0}]
 
     # Set the rows: the arrays about y = 0, the channel tracks above them, the mirror on top
     set half3 [expr {$l3 / 2.0}]
-    set jumper_a [expr {$half3 - $res_body_end + 4.08}]
-    set jumper_b [expr {$half3 - $res_body_end + 5.28}]
-    set track_base [expr {$half3 + 7.98}]
+    lassign $plan(jumper_rise) rise_a rise_b
+    set jumper_a [expr {$half3 - $res_body_end + $rise_a}]
+    set jumper_b [expr {$half3 - $res_body_end + $rise_b}]
+    set track_base [expr {$half3 + $plan(track_rise)}]
     set track_ends {}
     set vdd_y [track_y VDD]
-    set row_y [expr {$vdd_y + 0.85 + $mirror_ring + 10.0 + $top_contact_shift}]
-    set pair_y 38.5
-    set load_y 51.5
-    set vss_y [expr {-$half3 - 6.68}]
-    set pnp_y [expr {$half3 + 2.9 - $pnp_size}]
+    set unit_half [expr {$mirror_unit / 2.0}]
+    set row_y [expr {$vdd_y + $plan(mirror_clearance) + $mirror_ring + $unit_half + $top_contact_shift}]
+    set pair_y $plan(pair_y)
+    set load_y $plan(load_y)
+    set vss_y [expr {-$half3 - $plan(vss_drop)}]
+    set pnp_y [expr {$half3 + $plan(pnp_rise) - $pnp_size}]
 
     # Place the resistor arrays
-    place $r3_cell $r3_x 0
-    place $r4_cell $r4_x 0
-    place $r1_cell $r1_x 0
+    place_array R3 $r3_cell $r3_x $r3_count $w3 $l3
+    place_array R4 $r4_cell $r4_x $r4_count $w4 $l4
+    place_array R1 $r1_cell $r1_x $r1_count $w1 $l1
     set r3_top [pad_rows $l3 1]
     set r3_bottom [pad_rows $l3 -1]
     set r4_top [pad_rows $l4 1]
@@ -374,11 +524,6 @@ proc draw {} {
     set r1_top [pad_rows $l1 1]
     set r1_bottom [pad_rows $l1 -1]
     set r3_left [ring_x $r3_x $r3_count -1 $w3]
-    set r3_right [ring_x $r3_x $r3_count 1 $w3]
-    set r4_left [ring_x $r4_x $r4_count -1 $w4]
-    set r4_right [ring_x $r4_x $r4_count 1 $w4]
-    set r1_left [ring_x $r1_x $r1_count -1 $w1]
-    set r1_right [ring_x $r1_x $r1_count 1 $w1]
 
     # Interleave the two R3 legs: leg A (VA) on even positions, leg B (VB) on odd ones.
     # Unit k of a leg joins unit k + 1 at the bottom when k is even, so each leg starts,
@@ -402,10 +547,10 @@ proc draw {} {
     # Tie the R3 dummies and both leg ends to the guard ring
     set last_a [expr {$first + 2 * ($leg - 1)}]
     foreach rows [list $r3_top $r3_bottom] {
-        pad_tie [unit_x $r3_x $r3_count [expr {$first - 1}] $w3] $rows $r3_left $w3
+        pad_tie R3 [unit_x $r3_x $r3_count [expr {$first - 1}] $w3] $rows -1
     }
-    pad_tie [unit_x $r3_x $r3_count $last_a $w3] $r3_top $r3_right $w3
-    pad_tie [unit_x $r3_x $r3_count [expr {$last_a + 2}] $w3] $r3_bottom $r3_right $w3
+    pad_tie R3 [unit_x $r3_x $r3_count $last_a $w3] $r3_top 1
+    pad_tie R3 [unit_x $r3_x $r3_count [expr {$last_a + 2}] $w3] $r3_bottom 1
 
     # Bring VA and VB up to the channel, and the two taps up from their jumpers
     set va_x [unit_x $r3_x $r3_count $first $w3]
@@ -423,33 +568,36 @@ proc draw {} {
     set r4_last [expr {$end_dummies + [unit R4 count] - 1}]
     chain $r4_x $r4_count $end_dummies $r4_last $r4_bottom $r4_top $w4
     foreach rows [list $r4_top $r4_bottom] {
-        pad_tie [unit_x $r4_x $r4_count [expr {$end_dummies - 1}] $w4] $rows $r4_left $w4
+        pad_tie R4 [unit_x $r4_x $r4_count [expr {$end_dummies - 1}] $w4] $rows -1
     }
-    pad_tie [unit_x $r4_x $r4_count [expr {$r4_last + 1}] $w4] $r4_top $r4_right $w4
-    pad_tie [unit_x $r4_x $r4_count $r4_last $w4] $r4_bottom $r4_right $w4
+    pad_tie R4 [unit_x $r4_x $r4_count [expr {$r4_last + 1}] $w4] $r4_top 1
+    pad_tie R4 [unit_x $r4_x $r4_count $r4_last $w4] $r4_bottom 1
     set vref_x [unit_x $r4_x $r4_count $end_dummies $w4]
     pad_stub $vref_x $r4_top [track_y VREF]
     track_join VREF $vref_x
     set vcmp_x [unit_x $r4_x $r4_count [expr {$end_dummies + [unit R4 tap] - 0.5}] $w4]
-    set vcmp_y [expr {[lindex $r4_top 0] + 0.3}]
+    pad_stub $vcmp_x $r4_top [track_y VCMP]
+    track_join VCMP $vcmp_x
 
     # Chain R1 from VB at the top down to QE at the bottom
     set r1_last [expr {$end_dummies + [unit R1 count] - 1}]
     chain $r1_x $r1_count $end_dummies $r1_last $r1_bottom $r1_top $w1
     foreach rows [list $r1_top $r1_bottom] {
-        pad_tie [unit_x $r1_x $r1_count [expr {$end_dummies - 1}] $w1] $rows $r1_left $w1
-        pad_tie [unit_x $r1_x $r1_count [expr {$r1_last + 1}] $w1] $rows $r1_right $w1
+        pad_tie R1 [unit_x $r1_x $r1_count [expr {$end_dummies - 1}] $w1] $rows -1
+        pad_tie R1 [unit_x $r1_x $r1_count [expr {$r1_last + 1}] $w1] $rows 1
     }
     set r1_vb_x [unit_x $r1_x $r1_count $end_dummies $w1]
     pad_stub $r1_vb_x $r1_top [track_y VB]
     track_join VB $r1_vb_x
 
-    # Join the resistor guard rings to the VSS row; R1's left side stays off it, because QE
-    # passes under it
-    foreach x [list $r3_left $r3_right $r4_left $r4_right] {
-        ring_to_supply $x $l3 $vss_y
+    # Join the resistor guard rings to the VSS row, each at its own lower end; R1's left
+    # side stays off it, because QE passes under it
+    foreach name {R3 R4} {
+        foreach side {-1 1} {
+            ring_to_supply $name $side $vss_y
+        }
     }
-    ring_to_supply $r1_right $l1 $vss_y
+    ring_to_supply R1 1 $vss_y
 
     # Place the pnp array: Q1 in the centre, the eight QE units around it, a dummy ring outside
     box [at $pnp_x]um [at $pnp_y]um [at $pnp_x]um [at $pnp_y]um
@@ -480,7 +628,8 @@ proc draw {} {
         }
     }
 
-    # Join the eight QE emitters into a ring and take it down to R1's last unit
+    # Join the eight QE emitters into a ring and take it down to R1's last unit, below R1's
+    # own lower end
     set near [expr {$pnp_step + $pnp_emitter}]
     set far [expr {3 * $pnp_step + $pnp_emitter}]
     foreach offset [list $near $far] {
@@ -488,7 +637,7 @@ proc draw {} {
         vwire m2 [expr {$pnp_x + $offset}] [expr {$pnp_y + $near}] [expr {$pnp_y + $far}]
     }
     set qe_x [expr {$pnp_x + $near}]
-    set qe_y [expr {-$half3 - 1.3}]
+    set qe_y [expr {-$l1 / 2.0 - $plan(qe_drop)}]
     set r1_qe_x [unit_x $r1_x $r1_count $r1_last $w1]
     pad_stub $r1_qe_x $r1_bottom $qe_y
     via1 $r1_qe_x $qe_y
@@ -499,8 +648,10 @@ proc draw {} {
 
     # Take Q1's emitter up to VA, and tie the pnp rings to the rings of R4 and R1
     riser VA [expr {$pnp_x + 2 * $pnp_step + $pnp_emitter}] [expr {$pnp_y + 2 * $pnp_step + $pnp_emitter}]
-    hwire m1 [expr {$pnp_y + 0.7}] $r4_right [expr {$pnp_x + 0.5}]
-    hwire m1 [expr {$pnp_y + 0.7}] [expr {$pnp_x + $pnp_size - 0.5}] $r1_left
+    lassign $plan(pnp_tie) tie_reach tie_rise
+    set pnp_tie [expr {$pnp_y + $tie_rise}]
+    hwire m1 $pnp_tie [ring_side R4 1 $pnp_tie 0.2] [expr {$pnp_x + $tie_reach}]
+    hwire m1 $pnp_tie [expr {$pnp_x + $pnp_size - $tie_reach}] [ring_side R1 -1 $pnp_tie 0.2]
 
     # Place the PMOS mirror in one row of equal units, all drains on the left: the master's
     # and the legs' units mirrored about MP4 in the centre, a dummy at each end. Each leg's
@@ -522,16 +673,16 @@ proc draw {} {
         dict set slots -$s $nets
     }
     dict set slots 0 {IBN VDD}
-    set gate_bar [gate_y [expr {$row_y - $top_contact_shift}] 20 p 1]
-    set strip_half [expr {10.0 + $strip_offset}]
+    set gate_bar [gate_y [expr {$row_y - $top_contact_shift}] $mirror_unit p 1]
+    set strip_half [expr {$unit_half + $strip_offset}]
     dict for {s nets} $slots {
         set sx [expr {$mirror_x + $s * $slot_pitch}]
         if {$s == 0} {
-            place $bias_cell $sx [expr {$row_y + 8.0}]
-            set low [expr {$row_y + 6.0 - $top_contact_shift}]
+            place $bias_cell $sx [expr {$row_y + $plan(bias_rise)}]
+            set low [expr {$row_y + $plan(bias_rise) - 2.0 - $top_contact_shift}]
         } else {
             place $unit_cell $sx $row_y
-            set low [expr {$row_y - 10.0 - $top_contact_shift}]
+            set low [expr {$row_y - $unit_half - $top_contact_shift}]
         }
         foreach net $nets side {-1 1} {
             set x [expr {$sx + $side * $strip_half}]
@@ -542,24 +693,24 @@ proc draw {} {
         # Tie each end dummy's gate to its outer strip, and lift every other gate to metal 2
         if {abs($s) == $outer} {
             set side [expr {$s < 0 ? -1 : 1}]
-            rect m1 [expr {$sx + $side * 9.9}] [expr {$gate_bar - 0.5}] [expr {$sx + $side * ($strip_half + $edge)}] [expr {$gate_bar + $edge}]
+            rect m1 [expr {$sx + $side * ($unit_half - 0.1)}] [expr {$gate_bar - 0.5}] [expr {$sx + $side * ($strip_half + $edge)}] [expr {$gate_bar + $edge}]
         } else {
             via1 $sx $gate_bar
         }
     }
 
     # Join the mirror gates and take them down to PG at both ends
-    set inner [expr {($outer - 1) * $slot_pitch + [gate_half 20] - $edge}]
+    set inner [expr {($outer - 1) * $slot_pitch + [gate_half $mirror_unit] - $edge}]
     hwire m1 $gate_bar [expr {$mirror_x - $inner}] [expr {$mirror_x + $inner}] [expr {2 * $edge}]
     set mirror_half [expr {$outer * $slot_pitch + $strip_half + $strip_offset + $mirror_ring}]
-    set pg_ends [list [expr {$mirror_x - $mirror_half - 1.2}] [expr {$mirror_x + $mirror_half + 1.2}]]
+    set pg_ends [list [expr {$mirror_x - $mirror_half - $plan(pg_clearance)}] [expr {$mirror_x + $mirror_half + $plan(pg_clearance)}]]
     hwire m2 $gate_bar {*}$pg_ends
     foreach x $pg_ends {
         riser PG $x $gate_bar
     }
 
     # Draw the mirror's n-well and its VDD ring, tied down to the VDD track at every unit
-    set ring_low [expr {$row_y - 10.0 - $top_contact_shift - $mirror_ring}]
+    set ring_low [expr {$row_y - $unit_half - $top_contact_shift - $mirror_ring}]
     set ring_high [expr {$gate_bar + $mirror_ring + 0.1}]
     set ring_left [expr {$mirror_x - $mirror_half}]
     set ring_right [expr {$mirror_x + $mirror_half}]
@@ -578,16 +729,16 @@ proc draw {} {
     # OUT and both gate rows run over every finger, and every wire leaves outside the ring.
     place $pair_cell $ota_x $pair_y
     set pair_nets {TAIL TAIL X TAIL OUT TAIL OUT TAIL X TAIL TAIL}
-    set pair_rows [dict create X [expr {$pair_y + 2.0}] TAIL $pair_y OUT [expr {$pair_y - 2.0}]]
+    set pair_rows [dict create X [expr {$pair_y + $plan(pair_row)}] TAIL $pair_y OUT [expr {$pair_y - $plan(pair_row)}]]
     set pair_left [strip_x $ota_x 20 10 0]
     set pair_right [strip_x $ota_x 20 10 10]
     set pair_ring [mos_ring_x $ota_x 20 10 1]
-    set side_x [dict create TAIL 103.6 X 105.1 OUT 105.1 VBT 110.6 VAT 112.1]
+    set x_x [column X]
+    set out_x [column OUT]
+    set pair_reach [dict create X [list $x_x $pair_right] TAIL [list [column TAIL -1] [column TAIL]] \
+        OUT [list $pair_left $out_x]]
     dict for {net y} $pair_rows {
-        set reach [dict get $side_x $net]
-        set left [expr {$net eq "OUT" ? $pair_left : $ota_x - $reach}]
-        set right [expr {$net eq "X" ? $pair_right : $ota_x + $reach}]
-        hwire m2 $y $left $right 0.46
+        hwire m2 $y {*}[dict get $pair_reach $net] 0.46
     }
     foreach net $pair_nets index {0 1 2 3 4 5 6 7 8 9 10} {
         via1 [strip_x $ota_x 20 10 $index] [dict get $pair_rows $net]
@@ -597,7 +748,7 @@ proc draw {} {
     set vbt_y [gate_y $pair_y 7.5 n 1]
     set vat_y [gate_y $pair_y 7.5 n -1]
     foreach net {VBT VAT} y [list $vbt_y $vat_y] fingers {{1 2 7 8} {3 4 5 6}} {
-        hwire m2 $y [expr {$ota_x + 106.0}] [expr {$ota_x - [dict get $side_x $net]}]
+        hwire m2 $y [column GATES] [column $net]
         foreach index $fingers {
             via1 [finger_x $ota_x 20 10 $index] $y
         }
@@ -626,19 +777,17 @@ proc draw {} {
     }
 
     # Bring both inputs down outside the ring on the left
-    riser VBT [expr {$ota_x - [dict get $side_x VBT]}] $vbt_y
-    riser VAT [expr {$ota_x - [dict get $side_x VAT]}] $vat_y
+    riser VBT [column VBT] $vbt_y
+    riser VAT [column VAT] $vat_y
 
     # Place the loads: fingers dummy, A, A, B, B, B, B, A, A, dummy on one diffusion.
     # A is MP9 (drain X) and B is MP10 (drain OUT); all eight gates are X, each with its own
     # riser from the X row. The loads have no lower gate contacts, which would face the pair.
     place $load_cell $ota_x [expr {$load_y + $top_contact_shift}]
     set load_nets {VDD VDD X VDD OUT VDD OUT VDD X VDD VDD}
-    set load_rows [dict create X [expr {$load_y + 3.0}] VDD $load_y OUT [expr {$load_y - 3.0}]]
+    set load_rows [dict create X [expr {$load_y + $plan(load_row)}] VDD $load_y OUT [expr {$load_y - $plan(load_row)}]]
     set load_ring [mos_ring_x $ota_x 10 10 1]
     set load_left [expr {2 * $ota_x - $load_ring}]
-    set x_x [expr {$ota_x - 105.1}]
-    set out_x [expr {$ota_x + 105.1}]
     hwire m2 [dict get $load_rows X] $x_x [strip_x $ota_x 10 10 10] 0.46
     hwire m2 [dict get $load_rows VDD] $load_left $load_ring 0.46
     hwire m2 [dict get $load_rows OUT] [strip_x $ota_x 10 10 0] $out_x 0.46
@@ -669,20 +818,20 @@ proc draw {} {
     }
 
     # Place the tail and its bias diode below the pair, and bring TAIL down on both sides
-    set tail_y [expr {$pair_y - 13.5}]
-    set tail_bus [expr {$pair_y - 9.5}]
-    set ibn_y [expr {$pair_y - 11.0}]
-    set vss_right [expr {$pair_y - 17.0}]
-    set diode_x [expr {$ota_x + 12.0}]
+    set tail_y [expr {$pair_y - $plan(tail_drop)}]
+    set tail_bus [expr {$pair_y - $plan(tail_bus_drop)}]
+    set ibn_y [expr {$pair_y - $plan(ibn_drop)}]
+    set vss_right [expr {$pair_y - $plan(vss_right_drop)}]
+    set diode_x [expr {$ota_x + $plan(diode_offset)}]
     place $tail_cell $ota_x $tail_y
     place $diode_cell $diode_x $tail_y
     foreach side {-1 1} {
-        set x [expr {$ota_x + $side * 103.6}]
+        set x [column TAIL $side]
         via2 $x $pair_y
         vwire m3 $x $pair_y $tail_bus
         via2 $x $tail_bus
     }
-    hwire m2 $tail_bus [expr {$ota_x - 103.6}] [expr {$ota_x + 103.6}]
+    hwire m2 $tail_bus [column TAIL -1] [column TAIL]
     set tail_drain [strip_x $ota_x 5 1 0]
     via1 $tail_drain $tail_y
     vwire m2 $tail_drain $tail_y $tail_bus
@@ -693,7 +842,7 @@ proc draw {} {
         via1 $x $y
         vwire m2 $x $y $ibn_y
     }
-    set ibn_x [expr {$ota_x + 107.6}]
+    set ibn_x [column IBN]
     hwire m2 $ibn_y $ota_x $ibn_x
     riser IBN $ibn_x $ibn_y
 
@@ -708,7 +857,7 @@ proc draw {} {
         vwire m1 $x [expr {$pair_y - 4.0}] $vss_right [expr {2 * $edge}]
         via1 $x $vss_right
     }
-    set vss_join [expr {$ota_x - 107.6}]
+    set vss_join [column VSS]
     hwire m2 $vss_right $vss_join [expr {$pair_ring + 0.5}]
     via2 $vss_join $vss_right
     vwire m3 $vss_join $vss_right $vss_y
@@ -716,8 +865,8 @@ proc draw {} {
 
     # Place the balance capacitor on X below the OTA's left side, its top plate reached in metal 4
     set balance_half [expr {$balance_size / 2.0}]
-    set balance_x [expr {$x_x + $balance_half + 4.25}]
-    set balance_y [expr {$vss_right - 12.0}]
+    set balance_x [expr {$x_x + $balance_half + $plan(balance_offset)}]
+    set balance_y [expr {$vss_right - $plan(balance_drop)}]
     set plate_x [expr {$balance_x - $mim_shift}]
     place $balance_cell $balance_x $balance_y
     vwire m3 $x_x [dict get $load_rows X] [expr {$balance_y - 2.0}]
@@ -728,9 +877,9 @@ proc draw {} {
     via2 [expr {$balance_x + 3.0}] $vss_right
 
     # Place the precharge pair beside it: MN11 from X to XQ, MN12 from XQ to VSS
-    set switch_x [expr {$balance_x + $balance_half + 11.25}]
-    set hold_x [expr {$switch_x + 9.0}]
-    set switch_y [expr {$vss_right - 6.0}]
+    set switch_x [expr {$balance_x + $balance_half + $plan(switch_offset)}]
+    set hold_x [expr {$switch_x + $plan(hold_offset)}]
+    set switch_y [expr {$vss_right - $plan(switch_drop)}]
     place $switch_cell $switch_x $switch_y
     place $hold_cell $hold_x $switch_y
     set switch_drain [strip_x $switch_x 0.5 1 0]
@@ -749,11 +898,24 @@ proc draw {} {
     via1 $hold_ring $switch_y
     vwire m2 $hold_ring $switch_y $vss_right
 
+    # Take STB and WB from the lower gate contacts down out of the rings, onto metal 2
+    # lines that run right under the OTA to the cell edge
+    lassign $plan(gate_line_drop) stb_drop wb_drop
+    set stb_y [expr {$switch_y - $stb_drop}]
+    set wb_y [expr {$switch_y - $wb_drop}]
+    foreach x [list $switch_x $hold_x] from [list [gate_y $switch_y 1 n -1] [gate_y $switch_y 0.42 n -1]] y [list $stb_y $wb_y] {
+        vwire m1 $x $from $y [expr {2 * $edge}]
+        via1 $x $y
+    }
+    set stb_x [column STB]
+    hwire m2 $stb_y $switch_x $stb_x
+    via2 $stb_x $stb_y
+
     # Place the band of RD and RZ along the bottom, turned so that its ends face left and
     # right, its units counting down from the top and every terminal on the right end
     lassign [pad_rows $lb 1] pad_in pad_out
-    set band_x [expr {$ota_x + 103.6 - $pad_out - 0.6}]
-    set band_y [expr {$vss_y - 1.7 - [ring_x 0 $band_count 1 $wb]}]
+    set band_x [expr {[column TAIL] - $pad_out - $plan(band_clearance)}]
+    set band_y [expr {$vss_y - $plan(band_drop) - [ring_x 0 $band_count 1 $wb]}]
     place $band_cell $band_x $band_y 90
     set pad_in [expr {$band_x + $pad_in}]
     set pad_out [expr {$band_x + $pad_out}]
@@ -777,13 +939,14 @@ proc draw {} {
     set band_ds [band_unit_y $band_y $band_count $wb $rd_units]
     set band_cz [band_unit_y $band_y $band_count $wb [expr {$rd_units + 1}]]
     set band_out [band_unit_y $band_y $band_count $wb [expr {$rd_units + $rz_units}]]
-    foreach x [list [expr {$band_x - 100}] $band_x [expr {$band_x + 100}]] {
+    foreach offset $plan(band_ties) {
+        set x [expr {$band_x + $offset}]
         vwire m1 $x $band_ring $vss_y 0.3
         via1 $x $vss_y
     }
 
     # Run VDD down the right edge to RD, and OUT down to RZ's last unit
-    set vdd_x [expr {$ota_x + 111.0}]
+    set vdd_x [column VDD]
     vwire m3 $vdd_x $vdd_y $band_vdd 0.8
     dict lappend track_ends VDD $vdd_x
     via2 $vdd_x $vdd_y
@@ -795,8 +958,8 @@ proc draw {} {
     }
 
     # Place the driver MPD above RD's DS end, its well on VDD
-    set driver_x [expr {$out_x - 16.5}]
-    set driver_y [expr {$vss_y + 11.5}]
+    set driver_x [expr {$out_x - $plan(driver_offset)}]
+    set driver_y [expr {$vss_y + $plan(driver_rise)}]
     place $driver_cell $driver_x $driver_y
     set ds_x [expr {$pad_in + 0.6}]
     set ds_y [expr {$driver_y - $driver_finger / 2.0 + 1.0}]
@@ -812,13 +975,17 @@ proc draw {} {
     hwire m2 $driver_y $driver_ring $vdd_x
     via2 $vdd_x $driver_y
 
+    # Take DRV up out of the ring in metal 1, clear of the metal 2 on NDG
+    set drv_y [expr {$driver_gate + $plan(drv_lead_rise)}]
+    vwire m1 $driver_x $driver_gate $drv_y [expr {2 * $edge}]
+
     # Place MNM and the diode MND above it, all three joined on NDG
-    set feed_x [expr {$driver_x - 4.0}]
-    set feed_y [expr {$driver_y + 15.0}]
-    set sink_x [expr {$feed_x + 12.0}]
+    set feed_x [expr {$driver_x - $plan(feed_offset)}]
+    set feed_y [expr {$driver_y + $plan(feed_rise)}]
+    set sink_x [expr {$feed_x + $plan(sink_offset)}]
     place $feed_cell $feed_x $feed_y
     place $sink_cell $sink_x $feed_y
-    set ndg_x [expr {$sink_x - 2.6}]
+    set ndg_x [expr {$sink_x - $plan(ndg_offset)}]
     set ndg_y [expr {$driver_y + $driver_finger / 2.0 - 1.0}]
     foreach index {0 2} {
         via1 [strip_x $driver_x 2 2 $index] $ndg_y
@@ -836,6 +1003,7 @@ proc draw {} {
     rect m1 [expr {$sink_drain - $edge}] $feed_y [expr {$sink_x - 0.8}] [expr {[gate_y $feed_y 1 n 1] + $edge}]
     set sink_ring [mos_ring_x $sink_x 2 1 1]
     rect m1 [expr {[strip_x $sink_x 2 1 1] - $edge}] [expr {$feed_y - 0.3}] [expr {$sink_ring + $edge}] [expr {$feed_y + 0.3}]
+    set ndg_lead [expr {$ndg_y + $plan(ndg_lead_rise)}]
 
     # Join MNM's drains to PG and its sources to VSS
     set pg_y [expr {$feed_y + 1.0}]
@@ -848,7 +1016,7 @@ proc draw {} {
     hwire m2 $feed_vss $feed_left [strip_x $feed_x 2 5 5]
     vwire m2 $feed_left $feed_vss $vss_y
     hwire m1 [expr {$feed_y - 0.9}] [mos_ring_x $feed_x 2 5 1] [mos_ring_x $sink_x 2 1 -1] [expr {2 * $edge}]
-    set pg_x [expr {$ota_x + 109.1}]
+    set pg_x [column PG]
     hwire m2 $pg_y [strip_x $feed_x 2 5 0] $pg_x
     riser PG $pg_x $pg_y
 
@@ -856,10 +1024,10 @@ proc draw {} {
     # joined in metal 3, top plates on VDD joined in metal 4
     set mim_width [expr {$cc_width + 2 * $mim_margin}]
     set mim_height [expr {$cc_length + 2 * $mim_plate}]
-    set mim_right [expr {$feed_x - 12.0}]
-    set mim_bottom [expr {$band_ring + 4.0}]
+    set mim_right [expr {$feed_x - $plan(mim_clearance)}]
+    set mim_bottom [expr {$band_ring + $plan(mim_rise)}]
     set mim_top [expr {$mim_bottom + 2 * $mim_height + $mim_gap}]
-    set vdd_bar [expr {$mim_top + 1.5}]
+    set vdd_bar [expr {$mim_top + $plan(vdd_bar_rise)}]
     foreach i {0 1} {
         set x [expr {$mim_right - (1.5 - $i) * $mim_width - (1 - $i) * $mim_gap}]
         foreach j {0 1} {
@@ -870,42 +1038,68 @@ proc draw {} {
     rect m3 [expr {$mim_right - 2 * $mim_width - $mim_gap}] [expr {$mim_bottom + 5.0}] $mim_right [expr {$mim_top - 5.0}]
     via3 $vdd_x $vdd_bar
     hwire m4 $vdd_bar [expr {$mim_right - 1.5 * $mim_width - $mim_gap - $mim_shift}] $vdd_x 1.0
-    set cz_x [expr {$pad_in + 1.6}]
-    set cz_y [expr {$band_ring + 1.5}]
-    set cz_drop [expr {$mim_right - 5.0}]
+    set cz_x [expr {$pad_in + $plan(cz_offset)}]
+    set cz_y [expr {$band_ring + $plan(cz_rise)}]
+    set cz_drop [expr {$mim_right - $plan(cz_drop_offset)}]
     via1 $cz_x $band_cz
     vwire m2 $cz_x $band_cz $cz_y
     via2 $cz_x $cz_y
     hwire m3 $cz_y $cz_drop $cz_x
     vwire m3 $cz_drop $cz_y $mim_bottom
 
+    # Place the CZ switch MNZ above the band's right end, between the CZ line below it and
+    # the OUT column on its right. Its gate is taken up in metal 1 and over to STB's column.
+    lassign $plan(zero_switch) zero_offset zero_rise
+    set zero_x [expr {$pad_in - $zero_offset}]
+    set zero_y [expr {$band_ring + $zero_rise}]
+    place $switch_cell $zero_x $zero_y
+    set zero_drain [strip_x $zero_x 0.5 1 0]
+    set zero_source [strip_x $zero_x 0.5 1 1]
+    via1 $zero_drain $zero_y
+    vwire m2 $zero_drain $zero_y $cz_y
+    via2 $zero_drain $cz_y
+    via1 $zero_source $zero_y
+    via2 $zero_source $zero_y
+    hwire m3 $zero_y $zero_source $out_x
+    via2 $out_x $zero_y
+    set zero_turn [expr {$zero_y + $plan(zero_turn)}]
+    vwire m1 $zero_x [gate_y $zero_y 1 n 1] $zero_turn [expr {2 * $edge}]
+    hwire m1 $zero_turn $zero_x $stb_x [expr {2 * $edge}]
+    via1 $stb_x $zero_turn
+    via2 $stb_x $zero_turn
+    vwire m3 $stb_x $stb_y $zero_turn
+
+    # Tie MNZ's ring down to the band's ring on VSS
+    set zero_ring [mos_ring_x $zero_x 0.5 1 -1]
+    vwire m1 $zero_ring $zero_y $band_ring [expr {2 * $edge}]
+
     # Place CF above the square, turned so that its bottom plate contact faces left, and take
     # that contact down to the VDD bar and the top plate right to OUT in metal 4
     set cf_half [expr {$cf_size / 2.0}]
-    set cf_x [expr {$out_x - $cf_half - $mim_margin - 2.0}]
-    set cf_y [expr {$vdd_bar + 1.5 + $mim_plate + $cf_half}]
+    set cf_x [expr {$out_x - $cf_half - $mim_margin - $plan(cf_clearance)}]
+    set cf_y [expr {$vdd_bar + $plan(cf_rise) + $mim_plate + $cf_half}]
     place $cf_cell $cf_x $cf_y 180
     vwire m4 [expr {$cf_x - $cf_half - $mim_strip}] $vdd_bar [expr {$cf_y - $cf_half}] 1.0
     hwire m4 $cf_y [expr {$cf_x + $mim_shift}] $out_x 1.0
     via3 $out_x $cf_y
 
-    # Place CREF in the room under the OTA, its bottom plate contact dropped to the VSS row and
-    # its top plate taken in metal 4 under the arrays and up to VREF's track at R4
+    # Place CREF in the room under the OTA, its bottom plate contact dropped to the VSS row.
+    # Its top plate runs in metal 4 down to the VSS row, along it and up the gap between the
+    # pnp array and R1 to VREF's track, so that it passes over no matched array.
     set filter_half [expr {$filter_size / 2.0}]
-    set filter_x [expr {$x_x + 60.0}]
-    set filter_y [expr {$vdd_bar - 22.0}]
+    set filter_x [expr {$x_x + $plan(filter_offset)}]
+    set filter_y [expr {$vdd_bar - $plan(filter_drop)}]
     place $filter_cell $filter_x $filter_y
     set filter_vss [expr {$filter_x + $filter_half + $mim_strip}]
     vwire m4 $filter_vss [expr {$filter_y - $filter_half}] $vss_y 1.0
     via3 $filter_vss $vss_y
     via2 $filter_vss $vss_y
-    set filter_top [expr {$filter_y + $filter_half + 2.5}]
-    set filter_drop [expr {$vref_x + 6.0}]
-    vwire m4 [expr {$filter_x - $mim_shift}] $filter_y $filter_top 1.0
-    hwire m4 $filter_top $filter_drop [expr {$filter_x - $mim_shift}] 1.0
-    vwire m4 $filter_drop $filter_top [track_y VREF] 1.0
-    via3 $filter_drop [track_y VREF]
-    via2 $filter_drop [track_y VREF]
+    set filter_plate [expr {$filter_x - $mim_shift}]
+    vwire m4 $filter_plate $filter_y $vss_y 1.0
+    hwire m4 $vss_y $gap_x $filter_plate 1.0
+    vwire m4 $gap_x $vss_y [track_y VREF] 1.0
+    via3 $gap_x [track_y VREF]
+    via2 $gap_x [track_y VREF]
 
     # Draw the VSS row under the arrays and the channel tracks
     hwire m2 $vss_y $r3_left $feed_left 0.8
@@ -913,34 +1107,54 @@ proc draw {} {
         hwire m2 [track_y $net] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.3
     }
 
-    # Label the ports in the schematic's order, then the inner nets that benches probe
-    pin VDD m2 [expr {$mirror_x - $outer * $slot_pitch}] $vdd_y
-    pin VSS m2 [expr {$r3_left + 2.0}] $vss_y
-    pin PG m2 [expr {$mirror_x + 3.0}] [track_y PG]
-    pin OUT m3 $out_x [expr {$pair_y - 6.0}]
-    pin DRV m1 [finger_x $driver_x 2 2 0] $driver_gate 0.2
-    pin NDG m2 $ndg_x [expr {$ndg_y + 2.0}]
-    pin VAT m2 [expr {$vat_x + 3.0}] [track_y VAT]
-    pin VREF m2 [expr {$vref_x + 3.0}] [track_y VREF]
-    pin VCMP m1 $vcmp_x $vcmp_y 0.2
-    pin IBN m2 [expr {$ibn_x - 3.0}] $ibn_y
-    pin STB m1 $switch_x [gate_y $switch_y 1 n 1] 0.2
-    pin WB m1 $hold_x [gate_y $switch_y 0.42 n 1] 0.2
-    tag VA m2 [expr {$va_x + 3.0}] [track_y VA]
-    tag VB m2 [expr {$vb_x + 3.0}] [track_y VB]
-    tag VBT m2 [expr {$vbt_x + 3.0}] [track_y VBT]
+    # Find the cell edges, which every port lead below ends on
+    select top cell
+    set bounds [box_um]
+    select clear
+    lassign $bounds left bottom right top
+
+    # Label the ports in the schematic's order: the channel tracks end on the left edge, the
+    # OTA and driver side leads on the right one
+    foreach name {VDD VSS PG OUT DRV NDG VAT VBT VREF VCMP IBN STB WB} {
+        if {$name in $left_ports} {
+            edge_port $name m2 left [track_y $name] [tcl::mathfunc::min {*}[dict get $track_ends $name]]
+            continue
+        }
+        switch $name {
+            VSS {edge_port VSS m2 left $vss_y $r3_left}
+            OUT {
+                set y [expr {$pair_y - $plan(out_lead_drop)}]
+                via2 $out_x $y
+                edge_port OUT m2 right $y $out_x 0.4
+            }
+            DRV {edge_port DRV m1 right $drv_y $driver_x [expr {2 * $edge}]}
+            NDG {edge_port NDG m2 right $ndg_lead $ndg_x 0.4}
+            IBN {edge_port IBN m2 right $ibn_y $ibn_x 0.4}
+            STB {edge_port STB m2 right $stb_y $stb_x 0.4}
+            WB {edge_port WB m2 right $wb_y $hold_x 0.4}
+        }
+    }
+
+    # Label the inner nets that benches probe
+    tag VA m2 [expr {$va_x + $plan(label_offset)}] [track_y VA]
+    tag VB m2 [expr {$vb_x + $plan(label_offset)}] [track_y VB]
     tag TAIL m2 $ota_x $tail_bus
     tag X m3 $x_x [expr {$pair_y + 6.0}]
-    tag DS m2 [expr {$driver_x + 3.0}] $ds_y
-    tag QE m2 [expr {$qe_x + 3.0}] $qe_y
+    tag DS m2 [expr {$driver_x + $plan(label_offset)}] $ds_y
+    tag QE m2 [expr {$qe_x + $plan(label_offset)}] $qe_y
     tag CZ m3 $cz_drop [expr {$cz_y + 1.0}]
 
-    # Write the GDS
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "cell size %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-    gds write build/layout/nectar_bandgap_core.gds
-    puts "wrote build/layout/nectar_bandgap_core.gds"
+    # Report the ports and the cell size, and write the GDS
+    foreach port $ports {
+        lassign $port name layer x y
+        puts [format "port %-4s %s at (%.3f, %.3f) um" $name $layer $x $y]
+    }
+    set width [expr {$right - $left}]
+    set height [expr {$top - $bottom}]
+    puts [format "cell bounds (%.3f, %.3f) to (%.3f, %.3f) um, size %.2f x %.2f um, area %.0f um2" \
+        $left $bottom $right $top $width $height [expr {$width * $height}]]
+    gds write $gds_file
+    puts "wrote $gds_file"
 }
 
 if {[catch draw message]} {
