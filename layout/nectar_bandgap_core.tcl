@@ -71,7 +71,7 @@ set driver_finger 6
 set left_ports {VBT VAT VCMP VREF PG VDD}
 set port_width 0.3
 
-# OTA side columns, offsets from the OTA centre; TAIL runs on both sides
+# OTA side columns as offsets from the OTA centre, TAIL on both sides
 set ota_columns [dict create TAIL 103.6 X -105.1 OUT 105.1 GATES 106.0 VSS -107.6 IBN 107.6 \
     PG 109.1 STB 107.1 VBT -110.6 VDD 111.0 VAT -112.1]
 
@@ -590,8 +590,8 @@ proc draw {} {
     pad_stub $r1_vb_x $r1_top [track_y VB]
     track_join VB $r1_vb_x
 
-    # Join the resistor guard rings to the VSS row, each at its own lower end; R1's left
-    # side stays off it, because QE passes under it
+    # Join the resistor guard rings to the VSS row, each at its own lower end. R1's left
+    # side stays off it, because QE passes under it.
     foreach name {R3 R4} {
         foreach side {-1 1} {
             ring_to_supply $name $side $vss_y
