@@ -45,7 +45,21 @@ XMPL1 STB REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 p
 XMNL1 STB REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL2 REL STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNL2 REL STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNS STB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release qualified for 10 to 15 us
+* The test passing sets the latch only after QB has run down. Until then the clamp still holds
+* the start-up current and the core's CZ switch still holds CZ at X, so a restart after a
+* collapse no longer lets go before CZ has come down from the rail. At once, it released
+* within 2 us with CZ 0.1 V above OUT, and at ss_cold the loop fell back to zero current.
+* QB recharges at once whenever the test fails.
+XMPQ QB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ1 QB RUN QM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ2 QM WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 0.3 pF, twice the smallest MIM that held at ss_cold
+XCQ QB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* L = 4 limits the crossing current while QB runs down
+XMPQI QQ QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQI QQ QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNS STB QQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR REL LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * recovery timer
@@ -65,14 +79,17 @@ XMNT2 REL TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd
 * the rest. The clamp is the driver scaled by six, with its source resistor scaled down by
 * six, so it holds the driver gate where the driver asks for about three times its regulated
 * current at 1.62 V. That clears the ratio test by a wide margin at every corner and sample.
-* The mirror gate is still falling when the test passes, so the release comes at 1.3 to 2 times
-* the regulated current, and the loop pulls the reference back within about 50 us.
-* The clamp is fed only while the latch is in start-up and the test fails, since on its own it
-* would push the OTA output up and starve the loop.
+* The release comes 10 to 15 us after the test passes, at the clamp's current, and the loop
+* pulls the reference back within about 50 us.
+* The clamp is fed only while STB is high, since on its own it would push the OTA output up
+* and starve the loop. It stays fed through the release's qualification, or the sink alone
+* would take the driver to twenty times its current.
 XMN7 OUT STB SK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN22 SK WB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
 XMP29 CQ REL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP27 CS RUN CQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSI NSTB STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNSI NSTB STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP27 CS NSTB CQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC CS CR VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XMP28 OUT OUT CR VDD sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=10.44 pd=74 ps=74
 
@@ -132,6 +149,9 @@ CWCQ CQ VSS 1f
 CWREL REL VSS 2f
 CWTA TA VSS 1f
 CWTMR TMR VSS 2f
+CWQB QB VSS 2f
+CWQQ QQ VSS 2f
+CWNSTB NSTB VSS 2f
 CWCR CR VSS 3f
 CWSTB STB VSS 3f
 CWLOK LOK VSS 3f
