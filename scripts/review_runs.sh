@@ -40,6 +40,7 @@ bench $review bg_supply "" tt ss_cold ff_hot &
 bench $review review_start "--schematic" ss_cold ff_hot &
 bench $review review_release "" tt ss_cold ff_hot &
 bench $review review_hysteresis "" tt &
+bench $review iq "" tt ss_cold ff_hot ff_cold &
 wait
 bench $review block_comp "" tt ss_cold ff_hot &
 bench $review block_divider "" tt ss_cold ff_hot &
@@ -62,7 +63,14 @@ wait
 bench $cross dips "" $corners &
 bench $cross por "" $corners &
 bench $cross trim "" $corners &
+bench $cross bg_recover "" $corners &
 wait
+
+# Vref at eight temperatures at tt
+echo "running bg_start at tt from -40 to 85 C" >&2
+signoff sim $review bg_start --corner tt --at temp=-40,-20,0,20,27,40,60,85 2>&1 \
+    | sed -n 's/^bg_start tt temp=\(-\{0,1\}[0-9]*\): \(.*\)$/| \1 | \2 |/p' > "$work/vref_temperature.md"
+[ "$(wc -l < "$work/vref_temperature.md")" -eq 8 ] || echo "| FAILED | fewer than eight temperatures |" >> "$work/vref_temperature.md"
 
 # The self-biased blocks over mismatch at every corner and crossing, and the spread on 60 seeds
 mismatch $review bg_start 30 tt ss_cold ff_hot ff_cold &
@@ -74,6 +82,9 @@ wait
 mismatch $review block_railsense 30 tt ss_cold ff_hot ff_cold &
 mismatch $cross block_railsense 30 $corners &
 mismatch $review spread 60 tt &
+wait
+mismatch $review bg_recover 10 tt ss_cold ff_hot ff_cold &
+mismatch $cross bg_recover 10 $corners &
 wait
 
 # Write the page
@@ -88,7 +99,7 @@ echo "## Sign-off corners"
 echo
 echo "| bench | corner | figures |"
 echo "|---|---|---|"
-for name in bg_supply review_start review_release review_hysteresis block_comp block_divider block_railsense; do
+for name in bg_supply review_start review_release review_hysteresis iq block_comp block_divider block_railsense; do
     cat "$work/${review//\//_}.$name.md"
 done
 echo
@@ -100,20 +111,29 @@ echo "resistors and capacitors high at 85 C and 1.98 V (ff_res_high)."
 echo
 echo "| bench | corner | figures |"
 echo "|---|---|---|"
-for name in bg_start bg_loop bg_supply block_railsense block_rstgate block_comp block_divider block_schmitt dips por trim; do
+for name in bg_start bg_loop bg_supply block_railsense block_rstgate block_comp block_divider block_schmitt dips por trim bg_recover; do
     cat "$work/${cross//\//_}.$name.md"
 done
 echo
+echo "## Reference over temperature"
+echo
+echo "bg_start at tt from -40 to 85 C: Vref 100 us after a 1 us ramp (vref_fast) and at the end of a"
+echo "100 us ramp (vref_slow)."
+echo
+echo "| temperature (C) | figures |"
+echo "|---|---|"
+cat "$work/vref_temperature.md"
+echo
 echo "## Mismatch"
 echo
-echo "The start-up (bg_start on 1 us and 100 us ramps, bg_supply on a 0.4 V/ms ramp up and down) and the"
-echo "rail sense over fixed-seed mismatch samples at every sign-off corner and crossing, and the untrimmed"
-echo "spread on 60 seeds beside the 30 of the sign-off. Each line gives the range of every figure over the"
-echo "samples and its sigma."
+echo "The start-up (bg_start on 1 us and 100 us ramps, bg_supply on a 0.4 V/ms ramp up and down), the"
+echo "rail sense and the recovery after collapses of 5 to 300 us (bg_recover, 10 samples) over fixed-seed"
+echo "mismatch samples at every sign-off corner and crossing, and the untrimmed spread on 60 seeds beside"
+echo "the 30 of the sign-off. Each line gives the range of every figure over the samples and its sigma."
 echo
 echo "| bench | corner | samples | figures |"
 echo "|---|---|---|---|"
-for name in bg_start bg_supply block_railsense spread; do
+for name in bg_start bg_supply block_railsense bg_recover spread; do
     cat "$work/${review//\//_}.$name.mismatch.md"
     if [ -f "$work/${cross//\//_}.$name.mismatch.md" ]; then
         cat "$work/${cross//\//_}.$name.mismatch.md"
