@@ -91,11 +91,10 @@ COMPENSATION = """
 * The resistor lets the driver gate lag a fast rail step, which starved the mirror and sagged
 * Vref by 4% on a 1 us fall. CF, about a fifth of CC, takes the gate along with the rail.
 * Its bottom plate sits on VDD.
-* The switch ties CZ to X while STB is high. A collapse leaves CZ near the rail, and at the
-* release it pulled OUT up through RZ and sent the loop back to zero current. X with the
-* precharge sits a few tens of mV under OUT's regulated level, so CZ starts where the loop
-* will hold it. Tied to OUT instead, CZ followed the start-up clamp, and the loop took
-* over 60 us to slew it back.
+* The switch ties CZ to OUT while STB is high. A collapse leaves CZ near the rail, and with
+* RZ alone it was still 0.1 V above OUT at the release, pulled OUT up and sent the loop back
+* to zero current. With CZ on OUT the start-up empties both, and the release comes once the
+* clamp has set them near the regulated level.
 """
 
 
@@ -176,7 +175,7 @@ def netlist():
                  mos("MN12", "XQ", "WB", "VSS", "VSS", NFET, 0.42, 4)]
     balance = [f"XCBAL X VSS {MIM} w=12 l=12"]
     compensation = ([f"XCC{index} VDD CZ {MIM} w=30 l=26" for index in range(1, 5)] + chain("RZ", "CZ", "OUT")
-                    + [f"XCF OUT VDD {MIM} w=22 l=22", mos("MNZ", "CZ", "STB", "X", "VSS", NFET, 1, 0.5)])
+                    + [f"XCF OUT VDD {MIM} w=22 l=22", mos("MNZ", "CZ", "STB", "OUT", "VSS", NFET, 1, 0.5)])
     sections = [
         (HEADER, emitters), (BRANCHES, branches), (OUTPUT_LEG, output_leg), (OTA, ota),
         (MIRROR, mirror), (BIAS, bias), (DRIVER, driver), (PRECHARGE, precharge), (BALANCE, balance),

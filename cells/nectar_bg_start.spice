@@ -45,21 +45,22 @@ XMPL1 STB REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 p
 XMNL1 STB REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL2 REL STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNL2 REL STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* release qualified for 10 to 15 us
-* The test passing sets the latch only after QB has run down. Until then the clamp still holds
-* the start-up current and the core's CZ switch still holds CZ at X, so a restart after a
-* collapse no longer lets go before CZ has come down from the rail. At once, it released
-* within 2 us with CZ 0.1 V above OUT, and at ss_cold the loop fell back to zero current.
-* QB recharges at once whenever the test fails.
-XMPQ QB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNQ1 QB RUN QM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNQ2 QM WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.3 pF, twice the smallest MIM that held at ss_cold
-XCQ QB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* L = 4 limits the crossing current while QB runs down
-XMPQI QQ QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNQI QQ QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNS STB QQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release qualified
+* The test passing sets the latch only once QB has charged, 5 to 13 us later. Meanwhile the
+* clamp holds the driver at about twice its regulated current, and CZ follows OUT there, so
+* the loop lets go near its own level. Let go at three times its current, it undershot to
+* 0.57 V after a collapse at ss -40 C.
+* QB is emptied through NMOS whenever the test fails or the rail is low, so the start-up is
+* never held off by a charge left from before.
+XMPRI NRUN RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNRI NRUN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPQ1 QA DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPQ2 QB NRUN QA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ QB NRUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LVT, so it empties QB at a 0.9 V rail, where NRUN can't rise
+XMNQL QB LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCQ QB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XMNS STB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR REL LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * recovery timer
@@ -79,13 +80,15 @@ XMNT2 REL TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd
 * the rest. The clamp is the driver scaled by six, with its source resistor scaled down by
 * six, so it holds the driver gate where the driver asks for about three times its regulated
 * current at 1.62 V. That clears the ratio test by a wide margin at every corner and sample.
-* The release comes 10 to 15 us after the test passes, at the clamp's current, and the loop
-* pulls the reference back within about 50 us.
+* Once the test passes a third of the sink is let go, and the clamp holds the driver near
+* twice its current until the release. The loop then pulls the reference back within
+* about 50 us.
 * The clamp is fed only while STB is high, since on its own it would push the OTA output up
-* and starve the loop. It stays fed through the release's qualification, or the sink alone
-* would take the driver to twenty times its current.
+* and starve the loop.
 XMN7 OUT STB SK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN22 SK WB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
+XMN22 SK WB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
+XMN23 SK NRUN SL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN24 SL WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
 XMP29 CQ REL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPSI NSTB STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNSI NSTB STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -100,13 +103,16 @@ XMP28 OUT OUT CR VDD sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=10.44 pd=
 XMP8 LOK PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN9 LOK NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* regulation good: RUN, LOK and the rail sense
+* regulation good: RUN, LOK, the rail sense and the release
+* STB in the gate starts BGOK's delay at the release, not while the start-up still drives.
 XMP10 NOTOK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP11 NOTOK LOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP34 NOTOK NSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP31 NOTOK RAILOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN12 NOTOK RUN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN13 N1 LOK N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN32 N2 RAILOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN32 N2 RAILOK N3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN35 N3 NSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * delay, 3.3 pF charged by 24 nA of the always-on bias, about 100 us
 * DLY is pulled to VSS at once whenever regulation is lost or the rail sense sees a low rail,
@@ -150,7 +156,10 @@ CWREL REL VSS 2f
 CWTA TA VSS 1f
 CWTMR TMR VSS 2f
 CWQB QB VSS 2f
-CWQQ QQ VSS 2f
+CWQA QA VSS 1f
+CWNRUN NRUN VSS 2f
+CWSL SL VSS 1f
+CWN3 N3 VSS 1f
 CWNSTB NSTB VSS 2f
 CWCR CR VSS 3f
 CWSTB STB VSS 3f
