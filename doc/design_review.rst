@@ -579,3 +579,172 @@ it, and their figures come from the extracted reference unless marked.
        block carries no wire loads in its schematic, since LVS refuses them. The parent keeps
        the loads between the blocks.
      - Every row of ``signoff/nectar.toml``.
+
+Fourth review
+-------------
+
+Held on the release latch, the recovery timer and the whole reference drawn, by reading the
+start-up, rail sense, reset gate and top cells, the layout script, its GDS and extraction, and by
+whole-circuit runs with the extracted core at the corners: collapses of 5 to 300 us, ramps, holds,
+dips, start-up and trim over mismatch, and Vref over temperature. Figures below come from the
+whole circuit with the drawn reference extracted unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - 3 uA into the OTA output for 5, 30, 100 or 300 us with the latch released, at ss_cold,
+       tt and ff_hot: the timer restarts the start-up, the ratio test passes and the latch
+       releases, but within about 7 us the loop falls back to zero current (Vref 937 mV at
+       400 us, 297 mV at 420 us at ss_cold). Only the second timer period holds.
+     - Moderate
+     - The collapse leaves CZ near the rail, and at the release it pulled OUT up through RZ. CZ
+       is now tied to OUT while STB is high, and the release is qualified: once the ratio test
+       passes a third of the sink is let go, the clamp holds the driver near twice its current,
+       and the latch sets only when QB has charged (see doc/failures.md and the review of that
+       change below). One restart holds at every corner and collapse length.
+     - bandgap_restarts (bench bg_recover, rising edges of STB after each of the four
+       collapses) at every corner; bg_recover over 10 mismatch samples at every corner and
+       crossing in doc/review-runs.md.
+   * - X2
+     - Vref at tt peaked near 40 C, and the trimmed falling threshold read 1537.4, 1548.1 and
+       1546.1 mV at -40, 27 and 85 C. Over 40 samples at -40 C, 1530 mV was 3.8 sigma under
+       the mean.
+     - Moderate
+     - R1 is five units of the same 106 um as R3 and R4 (was 102.8 um), so R3/R1 is 9.6, and
+       the trim target is 1553 mV, the middle of the band, since the threshold bows down by
+       about 6 mV from 27 C to either end.
+     - trimmed_fall_spread (mean and 3 sigma over 20 samples at -40, 27 and 85 C inside 1530 to
+       1570 mV); Vref at eight temperatures in doc/review-runs.md.
+   * - X3
+     - The drawn reference is 420.7 by 170.7 um (71,777 um2) against a goal of 40,000 um2 for
+       the whole monitor.
+     - Serious for the area goal
+     - Open. The compact reference is drawn with the monitor's other blocks, next.
+     - The pending row reference_area in ``signoff/pending``.
+   * - X4
+     - The start-up's XMN4 gate and CWVAT load VAT only, and VCMP, STB and WB leave the core
+       42 to 79 um inside the cell.
+     - Moderate
+     - A dummy gate XMN4D on VBT (LVT, W = 5, L = 3.5, within 4% of XMN4's gate capacitance at
+       every corner) and CWVBT beside CWVAT. Every port is led to the cell's left or right
+       edge.
+     - The fast-fall dips rows; tests/test_layout_ports.py reads every port's label from the
+       GDS.
+   * - X5
+     - R4's rings were tied with R3's length, so with R4 at 80 um DRC and LVS still passed
+       while the ties missed the ring. Bare numbers remained in the script.
+     - Moderate
+     - Each array's ties follow its own length, and the script stops when a tie would miss its
+       ring. The remaining numbers are named in the plan.
+     - tests/test_layout_ties.py draws the core with other R4 and R1 lengths and finds every
+       tie on its ring.
+   * - X6
+     - BGOK rose above half the rail at a 0.57 to 0.61 V rail at ff_cold and fell 8 to 16 us
+       later.
+     - Minor
+     - A MIM from the rail takes D1 along with it, BGOK's pull-down is LVT, a MIM on BGOK keeps
+       its coupling low, and LOWRAIL empties BGOK through a power loss.
+     - bgok_low_on_ramp (bench por) at every corner.
+   * - X7
+     - 4.56 uA at ff_hot against the plan's 4 uA there.
+     - Minor
+     - Recorded. The specification's 8 uA at tt is met, and the current is the subject of a
+       later step.
+     - iq at every corner in doc/review-runs.md; quiescent_current.
+   * - X8
+     - signoff/pending, this table, the README and doc/review-runs.md came from different runs.
+     - Moderate
+     - All four are written from one design. The README's and the datasheet's tables are
+       generated from one CI run by scripts/results_table.py, and doc/review-runs.md by
+       ``make review-runs``.
+     - Reading.
+   * - X9
+     - brownout_response rose from 2.30 to 3.18 us at ss_cold with the compensation zero.
+     - Minor
+     - Recorded. The limit is 5 us, and speed is the subject of a later step.
+     - brownout_response.
+
+Review of the qualified release
+-------------------------------
+
+The first answer to X1 (the release qualified for 10 to 15 us with the clamp fed at three times
+the regulated current, CZ tied to X) was reviewed from the specification, the plan and the change
+alone, by about 250 schematic runs of the bandgap and its start-up with the rail sense replaced
+by a timed stimulus. The cell was changed after it, and the figures in the fix column come from
+the same benches rerun on the changed cell unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - QB rested at 0 V and was charged only through a PMOS, so below the PMOS threshold QQ
+       held STB low while LOWRAIL held REL low. With LOWRAIL clearing at a 0.9 to 1.3 V rail on
+       a 1 us ramp the latch came up released on a dead loop, and Vref read 720 to 843 mV
+       100 us after the ramp. After a dip to 0.9 V at ss -40 C, STB rose 42 us late.
+     - Serious
+     - QB is charged while the test passes and emptied through NMOS, by NRUN and by an LVT
+       NMOS on LOWRAIL, and sets the latch directly. The same ramps now read 791 to 802 mV at
+       four corners, and STB rises as the rail returns from 0.9 and 1.1 V dips.
+     - bandgap_startup and bandgap_startup_mismatch; bg_start over 30 samples at every corner
+       and crossing in doc/review-runs.md.
+   * - R2
+     - A 20 us collapse with the rail held at 1.45 V at ss -40 C: one of eight samples cycled
+       through the timer every 83 us and never held, and another needed two restarts. At
+       1.62 V the lowest Vref after the release was 0.57 V.
+     - Serious
+     - Partly fixed. Once the test passes, a third of the sink is let go, so the release comes
+       near twice the regulated current with CZ on OUT. At 1.62 V the eight samples hold after
+       one restart, the lowest Vref after the release 0.67 to 0.81 V. At 1.45 V, below the
+       rail's range and under the falling threshold, one sample still never holds. BGOK and
+       NRST stay low, and the sample holds after the next restart once the rail is back at
+       1.62 V. Open for the next change to the start-up.
+     - Review bench outside the project (eight samples at 1.45 and 1.62 V). The rows run at
+       the corners' own rails.
+   * - R3
+     - After the release the ratio test failed again for 5 to 39 us at ss -40 C, and TMR rose
+       to 0.56 V of its 0.75 V trip.
+     - Moderate
+     - As R2. At 1.62 V TMR now stays at 0 V after the release in all eight samples.
+     - As R2.
+   * - R4
+     - BGOK's delay started when the test passed, during the qualification, and BGOK rose up to
+       9.9 us before Vref was within 1% in 4 of 12 samples at ff, 85 C, 1.98 V.
+     - Moderate
+     - NSTB is a fourth input of the regulation gate, so the delay starts at the release.
+     - Reading. The time from Vref within 1% to BGOK was not measured again.
+   * - R5
+     - X sat 118 to 141 mV under OUT's regulated level at ss -40 C, not a few tens of mV as
+       the core's comment said.
+     - Minor
+     - CZ is back on OUT, and the comment is gone.
+     - Reading.
+   * - R6
+     - The qualification was 7.0 to 7.9 us at ff, 85 C, 1.98 V against 12.2 us at ss.
+     - Minor
+     - It is now 5.3 us at ff, 85 C, 1.98 V and 12.8 us at ss -40 C. Its length only needs to
+       cover the clamp's move from three to two times the current, a few microseconds, since
+       CZ now follows OUT.
+     - Qualification times read from the review bench.
+   * - R7
+     - Crossing current of the QQ inverter, 0.74 uA peak at ff, 85 C, for a few us.
+     - None
+     - The inverter is gone.
+     - None.
+   * - R8
+     - Moving XMNZ's terminal moves about 1 fF between OUT and X.
+     - Minor
+     - XMNZ is back on OUT, as drawn.
+     - The fast-fall dips rows on the extracted core.

@@ -21,14 +21,16 @@ bandgap is valid and then raises TRIMOK.
 ## Operation
 
 On power-up NRST is held within a millivolt of ground from a 0.9 V rail. The bandgap's start-up forces
-current into the reference until its ratio test passes, and a latch then releases it for good.
+current into the reference until its ratio test has passed for 10 to 15 us, and a latch then
+releases it for good.
 BGOK rises after a delay of about 100 us once the reference is in regulation. NRST is released when the rail
 has passed the rising threshold, BGOK is high and TRIMOK is high. A rail that falls below the
 falling threshold asserts NRST within a few microseconds, whatever its edge, and a fall below the
 bandgap's headroom is caught by the rail sense, which holds NRST low down to 0.9 V. After a power
-loss the part starts again with BGOK's delay, as on a first power-up. Every power loss and every
-fall below the rail sense's trip arms the start-up again, and a reference that loses its
-current at a valid rail is started again after about 50 us, with NRST held low meanwhile.
+loss the part starts again with BGOK's delay, as on a first power-up. BGOK is held low while the
+rail is below 0.9 V, as NRST is. Every power loss and every fall below the rail sense's trip arms
+the start-up again, and a reference that loses its current at a valid rail is started again after
+about 50 us, with NRST held low meanwhile. One restart brings it back.
 
 The falling threshold does not depend on HYST. The hysteresis segments are shorted while OK is high
 and are placed in the ladder while the part is in reset, so only the rising threshold moves with
@@ -75,8 +77,10 @@ PYTHONPATH=python python3 -m nectar.trim ramp.csv
 ```
 
 It predicts the threshold of every code from the divider's segment weights and picks the code
-nearest 1550 mV. A ramp whose default-code threshold lies more than one step beyond the range of
-the codes, or a file that can't be read, is refused. You program the code into OTP, and the loader
+nearest 1553 mV. The threshold bows down by about 6 mV from 27 C to either end of -40 to 85 C, so
+the 27 C target sits half of that above 1550 mV and centres the band. A ramp whose default-code
+threshold lies more than one step beyond the range of the codes, or a file that can't be read, is
+refused. You program the code into OTP, and the loader
 sets it on every power-up.
 
 ## Trim loader

@@ -311,3 +311,56 @@ unity-gain frequency, so the loop's margin fell from 59 to 25 deg at tt and it r
 ringing.
 Fix: the pair alone at twice its area (W = 30, 0.37 mV), the loads kept at 400 um2, and the
 compensation redone for the fourfold mirror at the same time.
+
+## Recovery fell back to zero current after its first restart
+Seen in bg_recover with collapses of 5, 30, 100 and 300 us (3 uA into the OTA output with the
+latch released), extracted core, other blocks schematic: the recovery timer restarted the start-up,
+the ratio test passed and the latch released, and within about 7 us the loop fell back to zero
+current. Only the second timer period held. Short collapses needed two restarts at tt, ss_cold and
+ff_cold, and every length did at ss_cold (runs outside the project, the previous layout).
+The collapse pulls OUT to the rail, and CZ, the node between the compensation MIMs and RZ, follows it.
+During the restart the clamp pulls OUT down in about 10 us, but CZ empties only through RZ (6.8 us
+for 1.1 MOhm and 6.2 pF). At the first release at tt CZ was still at 1.02 V against 0.91 V in
+regulation, so it pulled OUT up, the driver lost its current and the OTA, starved of tail current
+as VAT fell, could not pull OUT back with its 40 nA. At the second release CZ had settled to within
+20 mV.
+A first fix, an NMOS switch tying CZ to OUT while STB was high, gave one restart everywhere but
+dragged CZ down to the clamp's level on power-up as well. The OTA then needed over 60 us to slew
+6.2 pF back, and one mismatch sample at ff_cold read 842.4 mV 100 us after the 1 us ramp (limit
+840 mV). Tying CZ to X instead, and releasing only after the ratio test had passed for 10 to 15 us
+with the clamp still fed, passed every bench, but the design review of that change found two
+faults in its own runs. The qualifying node was charged through a PMOS and rested at 0 V, so
+with the rail sense's clear at a 0.9 to 1.3 V rail the latch came up released on a dead loop
+(Vref 720 to 843 mV 100 us after a 1 us ramp). And letting go at three times the regulated
+current, with CZ at X, undershot to 0.57 V after a collapse at ss -40 C, and at a 1.45 V rail one
+of eight mismatch samples never held and another needed two restarts.
+Fix: CZ stays on OUT while STB is high. Once the ratio test passes, a third of the sink is let go,
+so the clamp holds the driver near twice its current and CZ follows OUT there, and the latch sets
+only when QB has charged, 5 to 13 us later. QB is charged while the test passes and emptied
+through NMOS whenever it fails or LOWRAIL is high. One restart now holds after every collapse
+length at the four corners, and the row bandgap_restarts counts the rising edges of STB. At
+1.62 V and ss -40 C the lowest Vref after the release is 0.67 to 0.81 V over eight samples. At a
+1.45 V rail, below the rail's range, one of those eight samples still never holds, with BGOK and
+NRST low (open in doc/design_review.rst).
+
+## Trimmed threshold's temperature curve off centre
+Seen in the trim bench at tt after the mirror legs and the pair grew: 1537.3, 1548.1 and 1546.1 mV
+at -40, 27 and 85 C (extracted core), and Vref peaking near 40 C.
+The larger legs and pair moved the OTA's systematic offset and the mirror's drift with
+temperature, which added a positive slope that R3/R1 = 9.9 had not been set for.
+Fix: R1 is five units of the same 106 um as R3 and R4 (was 102.8 um), which gives R3/R1 = 9.6.
+The trimmed threshold now reads 1543.9, 1549.7 and 1543.4 mV at -40, 27 and 85 C (runs outside the
+project on the previous layout with the new R1). The bow of about 6 mV from 27 C to either end is
+split by the trim target, 1553 mV at 27 C.
+
+## BGOK high at a 0.35 to 0.7 V rail
+Seen in a 100 us ramp at ff_cold, tt and ff_hot (whole monitor, extracted core): BGOK rose to 71 to
+100% of the rail between 0.35 and 0.7 V and fell again before the rail reached 0.9 V. On the 1 us
+return after a power loss to 0 V it came back at 14% of a 0.35 V rail at ff_cold.
+Below the PMOS threshold XMP17 charged D1 far too slowly, so XMP19, with its gate still near ground,
+leaked BGOK up to the rail. After a power loss the rail's fall coupled D1 below ground, XMN20 stayed
+off, and BGOK kept its charge through the loss.
+Fix: a MIM from the rail takes D1 along with it, XMN20 is LVT, a MIM on BGOK keeps its coupling to
+the rail under a tenth on a 1 us ramp, and an LVT NMOS from LOWRAIL, which the catch holds up
+through a loss, empties BGOK. BGOK now stays under 4% of the rail from 0.3 to 0.9 V on the por
+bench's ramps at every corner (row bgok_low_on_ramp).
