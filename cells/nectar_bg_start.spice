@@ -57,8 +57,9 @@ XMNRI NRUN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 p
 XMPQ1 QA DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPQ2 QB NRUN QA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNQ QB NRUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* LVT, so it empties QB at a 0.9 V rail, where NRUN can't rise
-XMNQL QB LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT, so it empties QB at a 0.9 V rail, where NRUN can't rise. At W = 1, L = 0.5 its gate
+* and overlap pulled LOWRAIL down in a 0.7 V dip, and NRST came back at 12.5% at ss_cold.
+XMNQL QB LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCQ QB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XMNS STB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR REL LOWRAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
