@@ -33,6 +33,9 @@ BRANCHES = """
 
 OUTPUT_LEG = """
 * output leg, tapped for the comparator reference
+* R4's unit is 107.5 um, 1.4% longer than R3's, which restores the level that R1's longer
+* unit took away, so code 16 sits at the middle of the trim range again. The head resistance
+* of a unit differs between the two lengths by far less than the trim step.
 """
 
 MIRROR = """

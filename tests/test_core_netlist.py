@@ -24,7 +24,7 @@ def test_resistor_units_add_to_the_cell_lengths():
         if "res_high_po" in line:
             group = line.split()[0].rsplit("_", 1)[0]
             lengths[group] = round(lengths.get(group, 0) + float(line.split("l=")[1].split()[0]), 6)
-    assert lengths == {"XR1": 530.0, "XR3A": 5088.0, "XR3B": 5088.0, "XR4": 3286.0, "XRD": 3000.0, "XRZ": 1200.0}
+    assert lengths == {"XR1": 530.0, "XR3A": 5088.0, "XR3B": 5088.0, "XR4": 3332.5, "XRD": 3000.0, "XRZ": 1200.0}
 
 
 def test_taps_sit_at_the_table_units():
@@ -32,7 +32,7 @@ def test_taps_sit_at_the_table_units():
     lines = writer().netlist().splitlines()
     assert "XR3A_12 R3A_11 VAT VSS sky130_fd_pr__res_high_po w=0.69 l=106" in lines
     assert "XR3B_13 VBT R3B_13 VSS sky130_fd_pr__res_high_po w=0.69 l=106" in lines
-    assert "XR4_8 R4_7 VCMP VSS sky130_fd_pr__res_high_po w=0.69 l=106" in lines
+    assert "XR4_8 R4_7 VCMP VSS sky130_fd_pr__res_high_po w=0.69 l=107.5" in lines
 
 
 def test_garbled_unit_table_fails(tmp_path, monkeypatch):

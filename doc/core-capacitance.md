@@ -7,6 +7,6 @@ in fF, since the devices' own capacitance is in their models. Do not edit by han
 
 | nets | to VSS | to VDD | in all | between the two |
 |---|---|---|---|---|
-| VA / VB | 19.1 / 19.2 | 2.0 / 2.2 | 44.6 / 42.5 | 2.8 |
-| VAT / VBT | 62.7 / 62.1 | 0.1 / 0.1 | 120.5 / 119.7 | 25.0 |
-| X / OUT | 35.2 / 16.7 | 40.1 / 51.3 | 111.4 / 104.5 | 8.8 |
+| VA / VB | 17.0 / 18.7 | 2.0 / 2.2 | 46.1 / 42.7 | 2.5 |
+| VAT / VBT | 63.3 / 62.8 | 0.1 / 0.1 | 124.3 / 123.6 | 27.2 |
+| X / OUT | 35.2 / 17.2 | 40.1 / 51.1 | 111.4 / 107.7 | 8.8 |

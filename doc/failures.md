@@ -352,6 +352,11 @@ Fix: R1 is five units of the same 106 um as R3 and R4 (was 102.8 um), which give
 The trimmed threshold now reads 1543.9, 1549.7 and 1543.4 mV at -40, 27 and 85 C (runs outside the
 project on the previous layout with the new R1). The bow of about 6 mV from 27 C to either end is
 split by the trim target, 1553 mV at 27 C.
+The longer R1 unit also lowered the reference current by 1.3%, so the untrimmed threshold fell by
+about 20 mV and the typical trim code moved from 16 to 21. That left too few codes above it, and
+with default codes the 8 V/ms fall of the dips bench asserted NRST 5.39 us after the rail crossed
+1.53 V at ss_cold (limit 5 us, extracted core).
+Fix: R4's unit is 107.5 um, which restores the level with R3/R1 unchanged.
 
 ## BGOK high at a 0.35 to 0.7 V rail
 Seen in a 100 us ramp at ff_cold, tt and ff_hot (whole monitor, extracted core): BGOK rose to 71 to
