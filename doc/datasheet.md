@@ -21,7 +21,7 @@ bandgap is valid and then raises TRIMOK.
 ## Operation
 
 On power-up NRST is held within a millivolt of ground from a 0.9 V rail. The bandgap's start-up forces
-current into the reference until its ratio test has passed for 10 to 15 us, and a latch then
+current into the reference until its ratio test has passed for 5 to 13 us, and a latch then
 releases it for good.
 BGOK rises after a delay of about 100 us once the reference is in regulation. NRST is released when the rail
 has passed the rising threshold, BGOK is high and TRIMOK is high. A rail that falls below the
