@@ -66,9 +66,9 @@ Xstart VDD 0 PG OUT NDG VAT VBT BGOK STB WB RAILOK LOWRAIL nectar_bg_start
 Xrail VDD 0 WB RAILOK LOWRAIL nectar_railsense
 Cload VCMP 0 50f
 Vdrive DRV 0 PWL(0 0.3 2m {vdd})"""
-    control = """save v(vref) v(vat) v(xbandgap.xcore.vbt) v(xstart.run)
+    control = """save v(vref) v(vat) v(vbt) v(xstart.run)
 tran 2u 2m
-let balance = v(vat) - v(xbandgap.xcore.vbt)
+let balance = v(vat) - v(vbt)
 meas tran t_balance when balance=0 rise=1
 meas tran vref_balance find v(vref) at=t_balance
 meas tran t_release when v(xstart.run)=0.9 fall=last

@@ -23,7 +23,7 @@ Cnrst NRST 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(nrst) v(xdut.vref) v(xdut.vat) v(xdut.xbandgap.xcore.vbt)
+save v(vdd) v(nrst) v(xdut.vref) v(xdut.vat) v(xdut.vbt)
 tran 2u 5.45m
 
 * falling threshold, printed as its distance from the 1550 mV target
@@ -37,7 +37,7 @@ let vfall_mv = threshold_mv - 1550
 
 * reference and OTA input error at 1.8 V
 meas tran vref_v find v(xdut.vref) at=400u
-meas tran error_v find v(xdut.xbandgap.xcore.vbt) at=400u
+meas tran error_v find v(xdut.vbt) at=400u
 meas tran vat_v find v(xdut.vat) at=400u
 let vref_mv = 1000*vref_v
 let ota_error_mv = 1000*(error_v - vat_v)

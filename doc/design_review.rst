@@ -481,7 +481,8 @@ open, with the test or run that will cover them.
      - The cause of the third attempt's rise was found (the larger loads brought the pole at X
        below the loop's unity-gain frequency, and the spread deck read the ringing), so the
        fourth attempt doubles the pair and quadruples the mirror legs. The 30-sample figure is
-       34.7 mV, under the 38.75 mV stretch limit.
+       35.8 mV (mean plus three sigma, extracted core), under the 38.75 mV stretch limit, so
+       untrimmed_spread_tight is met and left signoff/pending.
      - untrimmed_spread and untrimmed_spread_tight; the 60-sample run in doc/review-runs.md.
    * - T15
      - Over 100 samples at ff, -40 C, 1.62 V, 29 samples stayed at part of their current, some
@@ -655,8 +656,8 @@ whole circuit with the drawn reference extracted unless they say otherwise.
    * - X7
      - 4.56 uA at ff_hot against the plan's 4 uA there.
      - Minor
-     - Recorded. The specification's 8 uA at tt is met, and the current is the subject of a
-       later step.
+     - Open, for the drawn monitor, where the poly that only sets a bias becomes MOS current
+       sources. The specification's 8 uA at tt is met.
      - iq at every corner in doc/review-runs.md; quiescent_current.
    * - X8
      - signoff/pending, this table, the README and doc/review-runs.md came from different runs.
@@ -668,7 +669,7 @@ whole circuit with the drawn reference extracted unless they say otherwise.
    * - X9
      - brownout_response rose from 2.30 to 3.18 us at ss_cold with the compensation zero.
      - Minor
-     - Recorded. The limit is 5 us, and speed is the subject of a later step.
+     - Open, for the drawn monitor's comparator and divider. The limit is 5 us.
      - brownout_response.
 
 Review of the qualified release

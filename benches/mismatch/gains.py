@@ -114,7 +114,7 @@ def run(tag, edits, pieces):
     # Run the spread ramp on the edited monitor; return its threshold and probes
     netlist, parents = perturbed(tag, edits)
     ramp = folder() / f"{tag}.txt"
-    probes = {"vat": "v(xdut.vat)", "vbt": "v(xdut.xbandgap.xcore.vbt)", "tap": "v(xdut.vtap)", "rail": "v(rail)"}
+    probes = {"vat": "v(xdut.vat)", "vbt": "v(xdut.vbt)", "tap": "v(xdut.vtap)", "rail": "v(rail)"}
     # Each leg's current leaves through its two lower units, C and D
     probes.update({f"leg_{leg}_{unit}": MIRROR.format(leg=index, unit=unit) for leg, index in LEGS.items()
                    for unit in "cd"})

@@ -16,7 +16,7 @@ Cvcmp VCMP 0 50f
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(vcmp) v(vat) v(xbandgap.xcore.vbt) v(bgok)
+save v(vdd) v(vref) v(vcmp) v(vat) v(vbt) v(bgok)
 tran 2u 800u
 
 * read the settled loop, 600 us after the rail
@@ -25,7 +25,7 @@ meas tran bgok_v find v(bgok) at=800u
 meas tran vref_v find v(vref) at=800u
 meas tran vcmp_v find v(vcmp) at=800u
 meas tran vat_v find v(vat) at=800u
-meas tran vbt_v find v(xbandgap.xcore.vbt) at=800u
+meas tran vbt_v find v(vbt) at=800u
 
 * take the OTA input error, VBT less VAT at the taps
 * Figures are printed only with BGOK high, so a sample whose bandgap did not start

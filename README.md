@@ -136,9 +136,9 @@ These items of `signoff/pending` are open:
 ## Getting started
 
 You need the sign-off command `signoff`, which judges every row and prints its verdict on the
-last line. Only SIGNOFF PASS is signed off. Both configurations give SIGNOFF PASS in the run
-above. The stretch row untrimmed_spread_tight is missed there, which gates nothing, and it stands
-in `signoff/pending` with its three recorded attempts. You also need ngspice 45, Magic, Netgen,
+last line. Only SIGNOFF PASS is signed off. In the run above the core and the crossings
+configurations give SIGNOFF PASS. `signoff/nectar.toml` gives SIGNOFF OPEN, open only for the rows
+of the 3.3 V I/O channel, which is not built yet and stands in `signoff/pending`. You also need ngspice 45, Magic, Netgen,
 KLayout, OpenVAF, Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130
 PDK under `$PDK_ROOT`, GNU make and Python 3.11. The Python packages are
 listed in `python/requirements.txt` (numpy, scipy, pytest, matplotlib) and the make targets
