@@ -4,10 +4,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from core_gds import CELL, read_core
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/nectar_bandgap_core.gds"
 SCHEMATIC = ROOT / "cells/nectar_bandgap_core.spice"
-CELL = "nectar_bandgap_core"
 
 # A label's distance from the bounding box, in um; the pin squares are 0.3 um wide
 EDGE_TOLERANCE = 0.3
@@ -22,11 +23,7 @@ def schematic_ports():
 
 def read_labels(path):
     # Collect every text of the top cell by name
-    assert path.exists(), f"{path} is missing; run make layout first"
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(CELL)
-    assert top is not None, f"the GDS holds no cell {CELL}"
+    layout, top = read_core(path)
     labels = {}
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each():

@@ -6,10 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from core_gds import CELL, read_core
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/nectar_bandgap_core.tcl"
 UNITS = ROOT / "cells/nectar_bandgap_core.units"
-CELL = "nectar_bandgap_core"
 MAGIC_TIMEOUT_S = 300
 
 METAL1 = (68, 20)
@@ -69,11 +70,7 @@ def ring_sides(layout, instance):
 
 def check_ties(gds):
     # Every via and metal 1 tie at a ring side must lie on that side's metal
-    assert gds.exists(), f"{gds} was not written"
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(CELL)
-    assert top is not None, f"the GDS holds no cell {CELL}"
+    layout, top = read_core(gds)
     arrays = sorted((instance for instance in top.each_inst()
                      if instance.cell.name.startswith("sky130_fd_pr__res_high_po_0p69")),
                     key=lambda instance: instance.dbbox().center().x)
@@ -129,9 +126,7 @@ def test_tie_below_a_ring_is_caught(tmp_path):
     drop = (r3_length - 80) / 2
     result, gds = draw(tmp_path, {"R4": 80})
     assert result.returncode == 0, f"the layout script failed: {result.stderr[-2000:]}"
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(CELL)
+    layout, top = read_core(gds)
     arrays = sorted((instance for instance in top.each_inst()
                      if instance.cell.name.startswith("sky130_fd_pr__res_high_po_0p69")),
                     key=lambda instance: instance.dbbox().center().x)
