@@ -71,7 +71,10 @@ def source(figure, config):
 
 def verdict(status, stretch):
     # Met or missed; the source column says what was simulated
-    word = status.split()[0] if status else "not measured"
+    if not status or status.startswith("not measured"):
+        word = "not measured"
+    else:
+        word = status.split()[0]
     return word + (" (stretch)" if stretch else "")
 
 

@@ -34,6 +34,7 @@ def test_names_the_source_of_each_figure():
 def test_verdict_keeps_met_or_missed():
     assert results_table.verdict("met on the schematic", False) == "met"
     assert results_table.verdict("missed on the schematic (stretch)", True) == "missed (stretch)"
+    assert results_table.verdict("not measured", False) == "not measured"
     assert results_table.verdict("", False) == "not measured"
 
 

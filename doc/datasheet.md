@@ -143,50 +143,67 @@ the whole circuit with the drawn reference (the core) extracted from its layout 
 and the other blocks as schematics with junction areas and estimated wire loads.
 
 <!-- results: written by scripts/results_table.py -->
-Rows of `signoff/nectar.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 455 s).
+Rows of `signoff/nectar.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | 1450 to 1650 mV | 1550.6 mV | tt | extracted core, other blocks schematic | met |
-| function | 1450 to 1650 mV | 1539.3 to 1553 mV | ff | extracted core, other blocks schematic | met |
-| vth_fall_trimmed | 1530 to 1570 mV | 1540.1 to 1552 mV | ff temp=-40 | extracted core, other blocks schematic | met |
-| hysteresis | 15 to 40 mV | 20.6 to 21.29 mV | ss temp=85 | extracted core, other blocks schematic | met |
-| vth_rise_trimmed | at most 1610 mV | 1561.3 to 1572.9 mV | tt temp=27 | extracted core, other blocks schematic | met |
-| untrimmed_spread | at most 62 mV | -45.607 to 48.056 mV | tt, 3sigma of 30 samples | extracted core, other blocks schematic | met |
-| trim_step | at most 6 mV | 5.402 mV | tt | extracted core, other blocks schematic | met |
+| function_tt | 1450 to 1650 mV | 1550.5 mV | tt | extracted core, other blocks schematic | met |
+| function | 1450 to 1650 mV | 1542.1 to 1550.5 mV | ff cold | extracted core, other blocks schematic | met |
+| io_function_tt | 2700 to 3000 mV | none | - | extracted core, other blocks schematic | not measured |
+| io_function | 2700 to 3000 mV | none | - | extracted core, other blocks schematic | not measured |
+| vth_fall_trimmed | 1530 to 1570 mV | 1544.6 to 1554.7 mV | ss temp=85 | extracted core, other blocks schematic | met |
+| hysteresis | 15 to 40 mV | 21.14 to 22 mV | ss temp=85 | extracted core, other blocks schematic | met |
+| vth_rise_trimmed | at most 1610 mV | 1565.7 to 1576.6 mV | ff cold temp=27 | extracted core, other blocks schematic | met |
+| untrimmed_spread | at most 62 mV | -32.688 to 35.759 mV | tt, 3sigma of 30 samples | extracted core, other blocks schematic | met |
+| trim_step | at most 6 mV | 5.295 mV | tt | extracted core, other blocks schematic | met |
 | trim_monotonic | at least 1 | 1 | tt | extracted core, other blocks schematic | met |
-| nrst_low_on_ramp | at most 10 % | 0.008 to 0.036 % | ff | extracted core, other blocks schematic | met |
-| brownout_response | at most 5 us | 2.303 us | ss | extracted core, other blocks schematic | met |
-| quiescent_current | at most 8 uA | 3.9633 uA | tt | extracted core, other blocks schematic | met |
+| nrst_low_on_ramp | at most 10 % | 0.008 to 0.027 % | ff | extracted core, other blocks schematic | met |
+| brownout_response | at most 5 us | 3.136 us | ss | extracted core, other blocks schematic | met |
+| quiescent_current | at most 8 uA | 3.9036 uA | tt | extracted core, other blocks schematic | met |
 | ripple_immunity | at least 90 % | 99.94 to 99.97 % | ss | extracted core, other blocks schematic | met (stretch) |
-| untrimmed_spread_tight | at most 38.75 mV | -45.607 to 48.056 mV | tt, 3sigma of 30 samples | extracted core, other blocks schematic | missed (stretch) |
-| bandgap_stability | at least 45 deg | 54.614 to 60.981 deg | ss | extracted core, other blocks schematic | met |
-| bandgap_startup | 760 to 840 mV | 801.83 to 816.14 mV | ss | extracted core, other blocks schematic | met |
-| model_agreement | at most 5 mV | 0.63 to 0.999 mV | tt | model, fitted on the extracted core | met |
+| untrimmed_spread_tight | at most 38.75 mV | -32.688 to 35.759 mV | tt, 3sigma of 30 samples | extracted core, other blocks schematic | met (stretch) |
+| bandgap_stability | at least 45 deg | 66.588 to 74.257 deg | ff | extracted core, other blocks schematic | met |
+| bandgap_startup | 760 to 840 mV | 803.3 to 826.96 mV | ss | extracted core, other blocks schematic | met |
+| bandgap_startup_mismatch | 760 to 840 mV | 791.07 to 831.67 mV | ff cold sample 11 | extracted core, other blocks schematic | met |
+| model_agreement | at most 5 mV | 0.801 to 1.406 mV | ff cold | model, fitted on the extracted core | met |
 | logic_bench | at most 0 | 0 | no corner | RTL in Icarus | met |
 | logic_setup_slack | at least 0 ns | 0.8912 ns | worst of ss 1.28 V, ss 1.60 V and ff 1.95 V | routed layout of nectar_ctrl | met |
 | logic_hold_slack | at least 0 ns | 0.1189 ns | worst of ss 1.28 V, ss 1.60 V and ff 1.95 V | routed layout of nectar_ctrl | met |
 | logic_route | at most 0 | 0 | routed block | routed layout of nectar_ctrl | met |
-| dips_nrst_low | at most 10 % | 0.0016258 to 0.010621 % | ff | extracted core, other blocks schematic | met |
-| dips_assert | at most 5 us | 2.342 to 2.5688 us | ss | extracted core, other blocks schematic | met |
-| dips_midrate_nrst_low | at most 10 % | 0.0011907 to 0.011157 % | ff | extracted core, other blocks schematic | met |
-| dips_midrate_assert | at most 5 us | 0.6798 to 1.5297 us | ff | extracted core, other blocks schematic | met |
-| rail_sense_trip | 1.15 to 1.5 V | 1.1891 to 1.433 V | ff | schematic block | met |
-| rail_sense_trip_mismatch | 1.15 to 1.5 V | 1.275 to 1.347 V | tt sample 4 | schematic block | met |
-| trimmed_fall_mismatch | 1530 to 1570 mV | 1536.4 to 1552.3 mV | tt temp=-40 sample 10 | extracted core, other blocks schematic | met |
-| trimmed_hysteresis_mismatch | 15 to 40 mV | 20.39 to 22.01 mV | tt temp=85 sample 15 | extracted core, other blocks schematic | met |
-| trimmed_rise_mismatch | at most 1610 mV | 1557.7 to 1573.2 mV | tt temp=27 sample 5 | extracted core, other blocks schematic | met |
+| bandgap_recovery | 760 to 840 mV | 803.24 to 807.82 mV | tt | extracted core, other blocks schematic | met |
+| bandgap_recovery_reset | at most 10 % | 3.2654e-06 to 0.014787 % | ff | extracted core, other blocks schematic | met |
+| bandgap_restarts | exactly 1 | 1 | tt | extracted core, other blocks schematic | met |
+| bgok_low_on_ramp | at most 10 % | 3.554 to 7.572 % | ff | extracted core, other blocks schematic | met |
+| dips_nrst_low | at most 10 % | 0.0016168 to 0.01032 % | ff | extracted core, other blocks schematic | met |
+| dips_assert | at most 5 us | 2.1538 to 2.7669 us | ss | extracted core, other blocks schematic | met |
+| dips_midrate_nrst_low | at most 10 % | 0.0010202 to 0.010794 % | ff | extracted core, other blocks schematic | met |
+| dips_midrate_assert | at most 5 us | 1.8802 to 2.8256 us | ff | extracted core, other blocks schematic | met |
+| dips_deep_return | at most 10 % | 0.017144 to 1.367 % | ss | extracted core, other blocks schematic | met |
+| rail_sense_trip | 1.15 to 1.5 V | 1.251 to 1.451 V | ss | schematic block | met |
+| rail_sense_trip_mismatch | 1.15 to 1.5 V | 1.327 to 1.379 V | tt sample 1 | schematic block | met |
+| rail_sense_trip_mismatch_cold | 1.15 to 1.5 V | 1.403 to 1.4541 V | ff cold sample 1 | schematic block | met |
+| rail_sense_trip_sigma_cold | at most 0.017 V | 0.011574 V | ff cold, sigma of 30 samples | schematic block | met |
+| trimmed_fall_mismatch | 1530 to 1570 mV | 1541.3 to 1555 mV | tt temp=85 sample 17 | extracted core, other blocks schematic | met |
+| trimmed_fall_spread | 1530 to 1570 mV | 1538.1 to 1557.1 mV | tt temp=-40, 3sigma of 20 samples | extracted core, other blocks schematic | met |
+| trimmed_hysteresis_mismatch | 15 to 40 mV | 21.24 to 22.65 mV | tt temp=85 sample 11 | extracted core, other blocks schematic | met |
+| trimmed_rise_mismatch | at most 1610 mV | 1562.7 to 1576.5 mV | tt temp=27 sample 9 | extracted core, other blocks schematic | met |
 | model_trim_yield | at least 99 % | 100 % | tt | model, fitted on the extracted core | met |
-| cosim_nrst_low | at most 10 % | 0.00092391 to 0.014838 % | ff | extracted core, other blocks schematic, loader RTL in Icarus | met |
+| cosim_nrst_low | at most 10 % | 0.00047154 to 0.015527 % | ff | extracted core, other blocks schematic, loader RTL in Icarus | met |
 | cosim_release | 0 to 5 us | 0.0042 to 0.0094 us | ff | extracted core, other blocks schematic, loader RTL in Icarus | met |
 | cosim_single_release | exactly 1 | 1 | tt | extracted core, other blocks schematic, loader RTL in Icarus | met |
-| cosim_trimok_wait | at least 10.24 us | 12.918 to 12.919 us | tt | extracted core, other blocks schematic, loader RTL in Icarus | met |
+| cosim_trimok_wait | at least 10.24 us | 12.918 to 13.098 us | tt | extracted core, other blocks schematic, loader RTL in Icarus | met |
 
-Rows of `signoff/nectar_bandgap_core.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 455 s).
+Rows of `signoff/nectar_bandgap_core.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| bandgap_core_startup | 760 to 840 mV | 801.83 to 816.14 mV | ss | extracted core | met |
+| bandgap_core_startup | 760 to 840 mV | 803.3 to 826.96 mV | ss | extracted core | met |
+
+Rows of `signoff/nectar_crossings.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
+
+| Row | Limit | Result | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| bandgap_stability_crossings | at least 45 deg | 55.268 to 68.477 deg | ss, passives low sample 11 | extracted core, other blocks schematic | met |
 <!-- results end -->
 
 ## Curves
@@ -252,5 +269,11 @@ trim-code sweeps, the trimmed curves and the trim yield of 10,000 parts a corner
 <!-- open: written by scripts/results_table.py -->
 These items of `signoff/pending` are open:
 
-- `untrimmed_spread_tight`: stretch row missed: 48.1 mV with the extracted core (mean plus three sigma, 30 samples at tt, read on the spread deck's 0.05 V/ms ramp, .ci/run of 2026-12-25) against 38.75 mV; 47.8 mV on the earlier 0.1 V/ms ramp. Attempt 1 (analysis): the error budget (doc/error-budget.md) puts 40% of the variance on the OTA offset, 38% on the mirror legs and 16% on the pnp pair, so the stretch needs the OTA pair and the mirror legs at four times their area. Attempt 2: every PG leg doubled in parallel at half the current density gave 54.8 mV (30 samples at tt, schematic bench run outside the project), worse, because the legs moved into weak inversion. Attempt 3: the OTA pair at four times its area (W = 60 in 8 fingers, L = 20) and its loads at four times theirs (W = 80, L = 20) in a copy of the core's schematic gave 68.8 mV (30 samples at tt, schematic spread bench run outside the project, against 42.4 mV for the present schematic), worse again: Vref's sigma rose to 22.9 mV and the OTA input error's to 2.4 mV, and the cause was not found. The row stays unmet at 48.1 mV
+- `nectar:spec:io_function_tt`: not built yet: the 3.3 V I/O channel (nectar_iodiv, its comparator and the VDDIO output stage) and its io_func bench do not exist, so the row has no figure
+- `nectar:spec:io_function`: not built yet: as io_function_tt, at every corner
+- `nectar_divider`: not built yet: the drawn divider (layout/nectar_divider.tcl) and its configuration signoff/nectar_divider.toml, which includes the locked nectar_divider.limits.toml
+- `divider_trim_step`: not built yet: the locked row of the drawn divider (largest trim step at every corner, extracted divider) has no configuration to run in
+- `nectar_comp`: not built yet: the drawn comparator (layout/nectar_comp.tcl) and its configuration signoff/nectar_comp.toml, which includes the locked nectar_comp.limits.toml
+- `comp_decision`: not built yet: the locked row of the drawn comparator (decision at 20 mV overdrive at every corner, extracted comparator) has no configuration to run in
+- `reference_area`: not built yet: the compact reference (mirror in two or four rows, pair and loads in two cross-coupled rows, RD/RZ folded beside the resistor array, the MIMs over the arrays) is drawn with the monitor's other blocks; the drawn reference is 420.7 by 170.7 um, 71,777 um2 (figure nectar_bandgap_core.area_um2 of signoff/nectar_bandgap_core.toml), against 100,000 um2 for the whole drawn monitor
 <!-- open end -->
