@@ -609,7 +609,8 @@ whole circuit with the drawn reference extracted unless they say otherwise.
        is now tied to OUT while STB is high, and the release is qualified: once the ratio test
        passes a third of the sink is let go, the clamp holds the driver near twice its current,
        and the latch sets only when QB has charged (see doc/failures.md and the review of that
-       change below). One restart holds at every corner and collapse length.
+       change below). In the final CI run one restart holds at every corner after every
+       collapse length, and Vref reads 803 to 808 mV at 800 us.
      - bandgap_restarts (bench bg_recover, rising edges of STB after each of the four
        collapses) at every corner; bg_recover over 10 mismatch samples at every corner and
        crossing in doc/review-runs.md.
@@ -618,9 +619,12 @@ whole circuit with the drawn reference extracted unless they say otherwise.
        1546.1 mV at -40, 27 and 85 C. Over 40 samples at -40 C, 1530 mV was 3.8 sigma under
        the mean.
      - Moderate
-     - R1 is five units of the same 106 um as R3 and R4 (was 102.8 um), so R3/R1 is 9.6, and
-       the trim target is 1553 mV, the middle of the band, since the threshold bows down by
-       about 6 mV from 27 C to either end.
+     - R1 is five units of the same 106 um as R3 (was 102.8 um), so R3/R1 is 9.6, and the trim
+       target is 1553 mV, the middle of the band, since the threshold bows down by about 6 mV
+       from 27 C to either end. R4's unit is 107.5 um, which restores the level that the
+       longer R1 took away, so code 16 is typical again. In the final CI run the trimmed
+       falling threshold at tt reads 1546.9, 1552.7 and 1546.6 mV at -40, 27 and 85 C, and
+       mean minus three sigma over 20 samples is 1538.1 mV at -40 C.
      - trimmed_fall_spread (mean and 3 sigma over 20 samples at -40, 27 and 85 C inside 1530 to
        1570 mV); Vref at eight temperatures in doc/review-runs.md.
    * - X3
@@ -651,7 +655,8 @@ whole circuit with the drawn reference extracted unless they say otherwise.
        later.
      - Minor
      - A MIM from the rail takes D1 along with it, BGOK's pull-down is LVT, a MIM on BGOK keeps
-       its coupling low, and LOWRAIL empties BGOK through a power loss.
+       its coupling low, and LOWRAIL empties BGOK through a power loss. BGOK stays under 7.6%
+       of the rail from 0.3 to 0.9 V at every corner in the final CI run.
      - bgok_low_on_ramp (bench por) at every corner.
    * - X7
      - 4.56 uA at ff_hot against the plan's 4 uA there.
@@ -664,7 +669,8 @@ whole circuit with the drawn reference extracted unless they say otherwise.
      - Moderate
      - All four are written from one design. The README's and the datasheet's tables are
        generated from one CI run by scripts/results_table.py, and doc/review-runs.md by
-       ``make review-runs``.
+       ``make review-runs``. The fourth spread attempt is recorded under T14, and its row is
+       met.
      - Reading.
    * - X9
      - brownout_response rose from 2.30 to 3.18 us at ss_cold with the compensation zero.

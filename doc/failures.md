@@ -349,14 +349,16 @@ at -40, 27 and 85 C (extracted core), and Vref peaking near 40 C.
 The larger legs and pair moved the OTA's systematic offset and the mirror's drift with
 temperature, which added a positive slope that R3/R1 = 9.9 had not been set for.
 Fix: R1 is five units of the same 106 um as R3 and R4 (was 102.8 um), which gives R3/R1 = 9.6.
-The trimmed threshold now reads 1543.9, 1549.7 and 1543.4 mV at -40, 27 and 85 C (runs outside the
-project on the previous layout with the new R1). The bow of about 6 mV from 27 C to either end is
-split by the trim target, 1553 mV at 27 C.
+With R1 alone the trimmed threshold read 1543.9, 1549.7 and 1543.4 mV at -40, 27 and 85 C (runs
+outside the project on the previous layout). The bow of about 6 mV from 27 C to either end is split
+by the trim target, 1553 mV at 27 C.
 The longer R1 unit also lowered the reference current by 1.3%, so the untrimmed threshold fell by
 about 20 mV and the typical trim code moved from 16 to 21. That left too few codes above it, and
 with default codes the 8 V/ms fall of the dips bench asserted NRST 5.39 us after the rail crossed
 1.53 V at ss_cold (limit 5 us, extracted core).
-Fix: R4's unit is 107.5 um, which restores the level with R3/R1 unchanged.
+Fix: R4's unit is 107.5 um, which restores the level with R3/R1 unchanged. In the final CI run
+the trimmed threshold at tt reads 1546.9, 1552.7 and 1546.6 mV at -40, 27 and 85 C (extracted
+core), the trim code at tt is 16 again, and dips_midrate_assert reads 1.88 to 2.83 us.
 
 ## BGOK high at a 0.35 to 0.7 V rail
 Seen in a 100 us ramp at ff_cold, tt and ff_hot (whole monitor, extracted core): BGOK rose to 71 to
@@ -367,5 +369,5 @@ leaked BGOK up to the rail. After a power loss the rail's fall coupled D1 below 
 off, and BGOK kept its charge through the loss.
 Fix: a MIM from the rail takes D1 along with it, XMN20 is LVT, a MIM on BGOK keeps its coupling to
 the rail under a tenth on a 1 us ramp, and an LVT NMOS from LOWRAIL, which the catch holds up
-through a loss, empties BGOK. BGOK now stays under 4% of the rail from 0.3 to 0.9 V on the por
+through a loss, empties BGOK. BGOK now stays under 7.6% of the rail from 0.3 to 0.9 V on the por
 bench's ramps at every corner (row bgok_low_on_ramp).
