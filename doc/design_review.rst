@@ -610,7 +610,10 @@ whole circuit with the drawn reference extracted unless they say otherwise.
        passes a third of the sink is let go, the clamp holds the driver near twice its current,
        and the latch sets only when QB has charged (see doc/failures.md and the review of that
        change below). In the final CI run one restart holds at every corner after every
-       collapse length, and Vref reads 803 to 808 mV at 800 us.
+       collapse length, and Vref reads 803 to 808 mV at 800 us. Over 10 mismatch samples every
+       sample holds after one restart at tt, ss_cold, ff_cold and the four crossings, but at
+       ff_hot sample 9 needs two after the 5 us collapse. That case stays open in
+       ``signoff/pending`` (bandgap_restarts_mismatch).
      - bandgap_restarts (bench bg_recover, rising edges of STB after each of the four
        collapses) at every corner; bg_recover over 10 mismatch samples at every corner and
        crossing in doc/review-runs.md.

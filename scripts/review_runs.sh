@@ -5,61 +5,70 @@ cd "$(dirname "$0")/.."
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# Run one bench at its corners in turn and keep each figure line; benches run side by side
+# Run one bench at each of its corners side by side and keep each figure line in corner order
 bench() {
-    local config=$1 bench=$2 option=$3 corner line
+    local config=$1 bench=$2 option=$3 corner name=${1//\//_}.$2
     shift 3
     for corner in "$@"; do
-        echo "running $bench at $corner" >&2
-        line=$(signoff sim "$config" "$bench" --corner "$corner" $option 2>&1 || true)
-        line=${line%%$'\n'*}
-        case "$line" in
-            "$bench $corner:"*) echo "| $bench | $corner | ${line#*: } |" ;;
-            *) echo "| $bench | $corner | FAILED: $line |" ;;
-        esac
-    done > "$work/${config//\//_}.$bench.md"
+        (
+            echo "running $bench at $corner" >&2
+            line=$(signoff sim "$config" "$bench" --corner "$corner" $option --out "$work/run.$name.$corner" 2>&1 || true)
+            line=${line%%$'\n'*}
+            case "$line" in
+                "$bench $corner:"*) echo "| $bench | $corner | ${line#*: } |" ;;
+                *) echo "| $bench | $corner | FAILED: $line |" ;;
+            esac > "$work/$name.$corner.line"
+        ) &
+    done
+    wait
+    for corner in "$@"; do
+        cat "$work/$name.$corner.line"
+    done > "$work/$name.md"
 }
 
-# Run one bench over mismatch at its corners in turn and keep the line of ranges and sigmas
+# Run one bench over mismatch at each of its corners side by side and keep the line of ranges
+# and sigmas in corner order
 mismatch() {
-    local config=$1 bench=$2 samples=$3 corner line
+    local config=$1 bench=$2 samples=$3 corner name=${1//\//_}.$2
     shift 3
     for corner in "$@"; do
-        echo "running $bench at $corner, $samples samples" >&2
-        line=$(signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" 2>&1 | grep "^$bench $corner mismatch:" || true)
-        case "$line" in
-            "$bench $corner mismatch:"*) echo "| $bench | $corner | $samples | ${line#*: } |" ;;
-            *) echo "| $bench | $corner | $samples | FAILED: no mismatch line |" ;;
-        esac
-    done > "$work/${config//\//_}.$bench.mismatch.md"
+        (
+            echo "running $bench at $corner, $samples samples" >&2
+            line=$(signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j 2 \
+                --out "$work/mismatch.$name.$corner" 2>&1 | grep "^$bench $corner mismatch:" || true)
+            case "$line" in
+                "$bench $corner mismatch:"*) echo "| $bench | $corner | $samples | ${line#*: } |" ;;
+                *) echo "| $bench | $corner | $samples | FAILED: no mismatch line |" ;;
+            esac > "$work/$name.$corner.mismatch.line"
+        ) &
+    done
+    wait
+    for corner in "$@"; do
+        cat "$work/$name.$corner.mismatch.line"
+    done > "$work/$name.mismatch.md"
 }
 
-# Design-review runs at the sign-off corners
+# Design-review runs at the sign-off corners, and each block's shortest bench and the
+# whole-circuit dips at the crossings, all side by side
 review=signoff/nectar.toml
+cross=benches/crossings.toml
+corners="ss_hot ff_cold_low ss_res_low ff_res_high"
+bench $review block_comp "" tt ss_cold ff_hot &
+bench $cross block_comp "" $corners &
 bench $review bg_supply "" tt ss_cold ff_hot &
 bench $review review_start "--schematic" ss_cold ff_hot &
 bench $review review_release "" tt ss_cold ff_hot &
 bench $review review_hysteresis "" tt &
 bench $review iq "" tt ss_cold ff_hot ff_cold &
-wait
-bench $review block_comp "" tt ss_cold ff_hot &
 bench $review block_divider "" tt ss_cold ff_hot &
 bench $review block_railsense "" tt ss_cold ff_hot &
-wait
-
-# Each block's shortest bench and the whole-circuit dips at the crossings
-cross=benches/crossings.toml
-corners="ss_hot ff_cold_low ss_res_low ff_res_high"
 bench $cross bg_start "" $corners &
 bench $cross bg_loop "" $corners &
 bench $cross block_railsense "" $corners &
 bench $cross block_rstgate "" $corners &
-wait
-bench $cross block_comp "" $corners &
 bench $cross block_divider "" $corners &
 bench $cross block_schmitt "" $corners &
 bench $cross bg_supply "" $corners &
-wait
 bench $cross dips "" $corners &
 bench $cross por "" $corners &
 bench $cross trim "" $corners &
@@ -69,20 +78,18 @@ wait
 # Vref at eight temperatures at tt
 echo "running bg_start at tt from -40 to 85 C" >&2
 signoff sim $review bg_start --corner tt --at temp=-40,-20,0,20,27,40,60,85 2>&1 \
-    | sed -n 's/^bg_start tt temp=\(-\{0,1\}[0-9]*\): \(.*\)$/| \1 | \2 |/p' > "$work/vref_temperature.md"
+    | sed -n 's/^bg_start tt temp=\(-\{0,1\}[0-9.]*\): \(.*\)$/| \1 | \2 |/p' > "$work/vref_temperature.md"
 [ "$(wc -l < "$work/vref_temperature.md")" -eq 8 ] || echo "| FAILED | fewer than eight temperatures |" >> "$work/vref_temperature.md"
 
 # The self-biased blocks over mismatch at every corner and crossing, and the spread on 60 seeds
 mismatch $review bg_start 30 tt ss_cold ff_hot ff_cold &
 mismatch $cross bg_start 30 $corners &
-wait
 mismatch $review bg_supply 30 tt ss_cold ff_hot ff_cold &
 mismatch $cross bg_supply 30 $corners &
 wait
 mismatch $review block_railsense 30 tt ss_cold ff_hot ff_cold &
 mismatch $cross block_railsense 30 $corners &
 mismatch $review spread 60 tt &
-wait
 mismatch $review bg_recover 10 tt ss_cold ff_hot ff_cold &
 mismatch $cross bg_recover 10 $corners &
 wait

@@ -155,6 +155,7 @@ These items of `signoff/pending` are open:
 - `nectar_comp`: not built yet: the drawn comparator (layout/nectar_comp.tcl) and its configuration signoff/nectar_comp.toml, which includes the locked nectar_comp.limits.toml
 - `comp_decision`: not built yet: the locked row of the drawn comparator (decision at 20 mV overdrive at every corner, extracted comparator) has no configuration to run in
 - `reference_area`: not built yet: the compact reference (mirror in two or four rows, pair and loads in two cross-coupled rows, RD/RZ folded beside the resistor array, the MIMs over the arrays) is drawn with the monitor's other blocks; the drawn reference is 420.7 by 170.7 um, 71,777 um2 (figure nectar_bandgap_core.area_um2 of signoff/nectar_bandgap_core.toml), against 100,000 um2 for the whole drawn monitor
+- `bandgap_restarts_mismatch`: not met over mismatch: bg_recover over 10 fixed-seed samples at ff_hot (make review-runs of 2026-12-26, doc/review-runs.md) reads restarts 1 to 2; sample 9 needs two restarts after the 5 us collapse, while every sample holds after one at tt, ss_cold, ff_cold and the four crossings, and the row bandgap_restarts is met at every corner without mismatch; the cause is not found yet
 <!-- open end -->
 
 ## Getting started

@@ -342,6 +342,8 @@ length at the four corners, and the row bandgap_restarts counts the rising edges
 1.62 V and ss -40 C the lowest Vref after the release is 0.67 to 0.81 V over eight samples. At a
 1.45 V rail, below the rail's range, one of those eight samples still never holds, with BGOK and
 NRST low (open in doc/design_review.rst).
+Still open: over 10 mismatch samples at ff_hot (make review-runs), sample 9 needs two restarts
+after the 5 us collapse. Its cause is not found yet, and it stands in signoff/pending.
 
 ## Trimmed threshold's temperature curve off centre
 Seen in the trim bench at tt after the mirror legs and the pair grew: 1537.3, 1548.1 and 1546.1 mV
