@@ -614,6 +614,9 @@ whole circuit with the drawn reference extracted unless they say otherwise.
        sample holds after one restart at tt, ss_cold, ff_cold and the four crossings, but at
        ff_hot sample 9 needs two after the 5 us collapse. That case stays open in
        ``signoff/pending`` (bandgap_restarts_mismatch).
+       The release near twice the current also leaves Vref high 100 us after a 1 us ramp at
+       the hot crossings: 870.9 mV at ss_hot and 861.5 mV at ff_res_high nominal, up to
+       911.8 mV over 30 samples. That is open too (bandgap_startup_crossings).
      - bandgap_restarts (bench bg_recover, rising edges of STB after each of the four
        collapses) at every corner; bg_recover over 10 mismatch samples at every corner and
        crossing in doc/review-runs.md.

@@ -77,7 +77,7 @@ one untrimmed ramp at 27 C at each process corner. `scripts/results_table.py` wr
 `build/signoff/*/spec/table.md`, and the same run fills the tables of `doc/datasheet.md`.
 
 <!-- results: written by scripts/results_table.py -->
-Rows of `signoff/nectar.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
+Rows of `signoff/nectar.toml`, `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (CI time 851 s wall, 90 CPU-minutes).
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -127,13 +127,13 @@ Rows of `signoff/nectar.toml`, `.ci/run` of 2026-12-25 on a clean clone with an 
 | cosim_single_release | exactly 1 | 1 | tt | extracted core, other blocks schematic, loader RTL in Icarus | met |
 | cosim_trimok_wait | at least 10.24 us | 12.918 to 13.098 us | tt | extracted core, other blocks schematic, loader RTL in Icarus | met |
 
-Rows of `signoff/nectar_bandgap_core.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
+Rows of `signoff/nectar_bandgap_core.toml`, `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (CI time 851 s wall, 90 CPU-minutes).
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | bandgap_core_startup | 760 to 840 mV | 803.3 to 826.96 mV | ss | extracted core | met |
 
-Rows of `signoff/nectar_crossings.toml`, `.ci/run` of 2026-12-25 on a clean clone with an empty HOME (CI time 735 s wall, 76 CPU-minutes).
+Rows of `signoff/nectar_crossings.toml`, `.ci/run` of 2026-12-26 on a clean clone with an empty HOME (CI time 851 s wall, 90 CPU-minutes).
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -156,6 +156,7 @@ These items of `signoff/pending` are open:
 - `comp_decision`: not built yet: the locked row of the drawn comparator (decision at 20 mV overdrive at every corner, extracted comparator) has no configuration to run in
 - `reference_area`: not built yet: the compact reference (mirror in two or four rows, pair and loads in two cross-coupled rows, RD/RZ folded beside the resistor array, the MIMs over the arrays) is drawn with the monitor's other blocks; the drawn reference is 420.7 by 170.7 um, 71,777 um2 (figure nectar_bandgap_core.area_um2 of signoff/nectar_bandgap_core.toml), against 100,000 um2 for the whole drawn monitor
 - `bandgap_restarts_mismatch`: not met over mismatch: bg_recover over 10 fixed-seed samples at ff_hot (make review-runs of 2026-12-26, doc/review-runs.md) reads restarts 1 to 2; sample 9 needs two restarts after the 5 us collapse, while every sample holds after one at tt, ss_cold, ff_cold and the four crossings, and the row bandgap_restarts is met at every corner without mismatch; the cause is not found yet
+- `bandgap_startup_crossings`: not met at the hot crossings: bg_start 100 us after a 1 us ramp reads 870.9 mV at ss_hot and 861.5 mV at ff_res_high nominal, and up to 892.5 and 911.8 mV over 30 mismatch samples (845.5 mV at ss_cold), against 760 to 840 mV (make review-runs of 2026-12-26, doc/review-runs.md); the 100 us ramp settles (820.5 and 814.0 mV); the loop is still coming back from the release at about twice its current, which the qualified release of the recovery repair brought in; the sign-off corners meet bandgap_startup and bandgap_startup_mismatch
 <!-- open end -->
 
 ## Getting started

@@ -344,6 +344,9 @@ length at the four corners, and the row bandgap_restarts counts the rising edges
 NRST low (open in doc/design_review.rst).
 Still open: over 10 mismatch samples at ff_hot (make review-runs), sample 9 needs two restarts
 after the 5 us collapse. Its cause is not found yet, and it stands in signoff/pending.
+Also open: at the hot crossings Vref is still high 100 us after a 1 us ramp (870.9 mV at ss_hot,
+861.5 mV at ff_res_high, up to 911.8 mV over mismatch), since the loop comes back slowly from the
+release near twice its current. Both stand in signoff/pending.
 
 ## Trimmed threshold's temperature curve off centre
 Seen in the trim bench at tt after the mirror legs and the pair grew: 1537.3, 1548.1 and 1546.1 mV
