@@ -68,12 +68,17 @@ def ring_sides(layout, instance):
     return sides
 
 
+def resistor_arrays(top):
+    # Return the arrays of width 0.69 from left to right: R3, R4 and R1
+    return sorted((instance for instance in top.each_inst()
+                   if instance.cell.name.startswith("sky130_fd_pr__res_high_po_0p69")),
+                  key=lambda instance: instance.dbbox().center().x)
+
+
 def check_ties(gds):
     # Every via and metal 1 tie at a ring side must lie on that side's metal
     layout, top = read_core(gds)
-    arrays = sorted((instance for instance in top.each_inst()
-                     if instance.cell.name.startswith("sky130_fd_pr__res_high_po_0p69")),
-                    key=lambda instance: instance.dbbox().center().x)
+    arrays = resistor_arrays(top)
     assert len(arrays) == 3, f"{len(arrays)} resistor arrays of width 0.69, expected R3, R4 and R1"
     vias = [shape.dbbox() for shape in top.shapes(layout.layer(*VIA1)).each()]
     metal = db.Region(top.shapes(layout.layer(*METAL1))).merged()
@@ -127,9 +132,7 @@ def test_tie_below_a_ring_is_caught(tmp_path):
     result, gds = draw(tmp_path, {"R4": 80})
     assert result.returncode == 0, f"the layout script failed: {result.stderr[-2000:]}"
     layout, top = read_core(gds)
-    arrays = sorted((instance for instance in top.each_inst()
-                     if instance.cell.name.startswith("sky130_fd_pr__res_high_po_0p69")),
-                    key=lambda instance: instance.dbbox().center().x)
+    arrays = resistor_arrays(top)
     ring = ring_sides(layout, arrays[1])[1]
     shapes = top.shapes(layout.layer(*VIA1))
     moved = 0
