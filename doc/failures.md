@@ -376,3 +376,13 @@ Fix: a MIM from the rail takes D1 along with it, XMN20 is LVT, a MIM on BGOK kee
 the rail under a tenth on a 1 us ramp, and an LVT NMOS from LOWRAIL, which the catch holds up
 through a loss, empties BGOK. BGOK now stays under 7.6% of the rail from 0.3 to 0.9 V on the por
 bench's ramps at every corner (row bgok_low_on_ramp).
+
+## NRST back at 12.5% after a 0.7 V dip
+Seen in the dips bench at ss_cold (schematic) once QB gained its LOWRAIL pull-down: after the 100 ns
+fall to 0.70 V, held 5 us, NRST was still 12.5% of the rail from the first 0.9 V crossing of the
+return (limit 10%).
+The pull-down, an LVT NMOS of W = 1, L = 0.5, loaded LOWRAIL, which only the catch holds up through
+such a dip. LOWRAIL sat about 15 mV lower, and the reset gate's LVT pull-down on NRST, driven in
+weak inversion by LOWRAIL, emptied NRST too slowly.
+Fix: the pull-down is W = 0.42, L = 0.15. The same case reads 0.14% at ss_cold (schematic) and 0.017
+to 1.37% over the corners in the final CI run (extracted core).
