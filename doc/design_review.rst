@@ -761,3 +761,22 @@ the same benches rerun on the changed cell unless they say otherwise.
      - Minor
      - XMNZ is back on OUT, as drawn.
      - The fast-fall dips rows on the extracted core.
+
+Review of the datasheet and the README
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - Release only past the rising threshold, a 5.4 mV trim step, a BGOK delay of about 100 us
+       and assertion within microseconds for any fall were stated more widely than they hold.
+     - Minor
+     - Narrowed in both documents.
+     - Reading.

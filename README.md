@@ -2,8 +2,9 @@
 
 nectar-sentry is a brown-out and power-on-reset monitor for the 1.8 V always-on rail of an
 IoT system-on-chip, built on SKY130. It is powered from the rail it watches and holds its
-active-low reset output NRST low from a 0.9 V rail until the rail is above its rising
-threshold, the bandgap is in regulation and the trim code is valid. A single trim at 27 C
+active-low reset output NRST low from a 0.9 V rail until the rail has risen past its rising
+threshold (past its falling threshold if it stops inside the hysteresis band during start-up),
+the bandgap is in regulation and the trim code is valid. A single trim at 27 C
 sets the falling threshold to 1.55 V within +-20 mV from -40 to 85 C. The rail runs from
 1.62 to 1.98 V.
 
@@ -47,7 +48,7 @@ power loss, including losses too short and too deep for any other stage to act.
 | HYST0, HYST1 | input | hysteresis code, default 1 (about 21 mV in total); the falling threshold does not depend on it |
 | TRIMOK | input | the codes are valid; NRST stays low while it is low; tie it high where no loader is used |
 | NRST | output | active-low reset, push-pull to VDD, rated into 1 pF |
-| BGOK | output | bandgap in regulation, after a delay of about 100 us; restarted by every power loss |
+| BGOK | output | bandgap in regulation, after a delay of up to about 100 us, shorter where the resistors are low; restarted by every power loss |
 
 The parent cell is `cells/nectar_top.spice`. Each block is one SPICE subcircuit in `cells/`,
 with the reason for each size beside the device. The whole bandgap reference is one drawn cell,

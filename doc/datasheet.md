@@ -2,10 +2,10 @@
 
 nectar-sentry is a trimmed brown-out and power-on-reset monitor for the 1.8 V always-on rail of an
 IoT system-on-chip, on SKY130. It is powered from the rail it watches. Its active-low reset NRST is
-held low from a 0.9 V rail until the rail is above its rising threshold, the bandgap is in
-regulation and the trim code is valid, and it is asserted again when the rail falls below the
-falling threshold. One trim at 27 C sets the falling threshold to 1.55 V within +-20 mV from -40 to
-85 C.
+held low from a 0.9 V rail until the rail has risen past its rising threshold (past its falling
+threshold if it stops inside the hysteresis band during start-up), the bandgap is in regulation and
+the trim code is valid, and it is asserted again when the rail falls below the falling threshold.
+One trim at 27 C sets the falling threshold to 1.55 V within +-20 mV from -40 to 85 C.
 
 The monitor compares a tap of the rail with a bandgap reference. A current-mode sub-1 V bandgap
 gives Vref = (R4/R3)(V_BE + (R3/R1) V_T ln 8), near 0.81 V, and a tap of R4 gives VCMP near 0.6 V. A
@@ -23,14 +23,16 @@ bandgap is valid and then raises TRIMOK.
 On power-up NRST is held within a millivolt of ground from a 0.9 V rail. The bandgap's start-up forces
 current into the reference until its ratio test has passed for 5 to 13 us, and a latch then
 releases it for good.
-BGOK rises after a delay of about 100 us once the reference is in regulation. NRST is released when the rail
-has passed the rising threshold, BGOK is high and TRIMOK is high. A rail that falls below the
-falling threshold asserts NRST within a few microseconds, whatever its edge, and a fall below the
-bandgap's headroom is caught by the rail sense, which holds NRST low down to 0.9 V. After a power
-loss the part starts again with BGOK's delay, as on a first power-up. BGOK is held low while the
-rail is below 0.9 V, as NRST is. Every power loss and every fall below the rail sense's trip arms
-the start-up again, and a reference that loses its current at a valid rail is started again after
-about 50 us, with NRST held low meanwhile. One restart brings it back.
+BGOK rises after a delay of up to about 100 us, shorter where the resistors are low, once the
+reference is in regulation. NRST is released when the rail has passed the rising threshold, BGOK is
+high and TRIMOK is high. A rail that stops inside the hysteresis band while BGOK's delay runs can be
+released there, above the falling threshold. A fall to 1.45 V with a 1 us edge asserts NRST within
+5 us (brownout_response), and a fall that ends nearer the falling threshold takes longer. A fall
+below the bandgap's headroom is caught by the rail sense, which holds NRST low down to 0.9 V.
+After a power loss the part starts again with BGOK's delay, as on a first power-up. BGOK is held
+low while the rail is below 0.9 V, as NRST is. Every power loss and every fall below the rail
+sense's trip arms the start-up again, and a reference that loses its current at a valid rail is
+started again after about 50 us, with NRST held low meanwhile. One restart brings it back.
 
 The falling threshold does not depend on HYST. The hysteresis segments are shorted while OK is high
 and are placed in the ladder while the part is in reset, so only the rising threshold moves with
@@ -41,7 +43,7 @@ HYST.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | the watched rail (0 to 1.98 V) and ground |
-| TRIM0..TRIM4 | input, CMOS to VDD | threshold code 0 to 31, default 16; each step raises both thresholds by about 5.4 mV |
+| TRIM0..TRIM4 | input, CMOS to VDD | threshold code 0 to 31, default 16; each step raises both thresholds by about 4.5 mV |
 | HYST0, HYST1 | input, CMOS to VDD | hysteresis code, default 1 (about 21 mV); 0 about 1.4 mV, 2 about 41 mV, 3 about 61 mV |
 | TRIMOK | input, CMOS to VDD | the codes are valid; NRST stays low while it is low; tie it high where no loader is used |
 | NRST | output | active-low reset, push-pull to VDD, rated into 1 pF |
