@@ -51,7 +51,9 @@ HYST.
 
 The hysteresis of codes 0, 2 and 3 is computed from the divider's hysteresis segments and the
 comparator's trips as the model bench fitted them at tt (model). Only code 1 is a row on the
-transistors.
+transistors. The trim step is the mean of the 31 steps of the divider alone at tt, whose falling
+threshold runs from 1489.4 mV at code 0 to 1628.6 mV at code 31 (block_divider in
+doc/review-runs.md, schematic); the row trim_step holds the largest step of the whole circuit.
 
 ## Operating conditions
 
